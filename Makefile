@@ -1,0 +1,63 @@
+# Cupril potentiostat macro
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/cupril.toml
+COSIM_DIR := build/cosim
+
+.PHONY: all test loop signoff sizing electrode cosim cosim-demo decimator-bench flow flow-bench clean \
+	$(COSIM_DIR)/decimator_cosim.spice
+
+all: cosim
+
+# Unit tests of the measurement, ladder and bench code, then the logic bench
+test: cosim
+	$(PYTHON) -m pytest -q tests
+	$(PYTHON) benches/decimator_bench.py
+
+# Main job: the whole macro in its loop at the typical corner
+loop: cosim
+	$(SIGNOFF) sim $(CONFIG) loop --corner typical
+
+# Whole sign-off of every configuration
+signoff: cosim
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# Device tables for sizing (generated, committed)
+sizing:
+	$(PYTHON) sizing/sweep.py
+
+# Bench electrode netlist (generated, committed)
+electrode:
+	$(PYTHON) -m cupril.electrode
+
+# Decimator image for d_cosim
+cosim: $(COSIM_DIR)/decimator_cosim.vvp $(COSIM_DIR)/decimator_cosim.spice
+
+$(COSIM_DIR)/decimator_cosim.vvp: benches/decimator_cosim.sv rtl/decimator.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s decimator_cosim -o $@ $^
+
+# Write the model card with this tree's absolute path, because ngspice expands
+# $ROOT in .include but not in sim_args. It is rewritten on every run.
+$(COSIM_DIR)/decimator_cosim.spice: $(COSIM_DIR)/decimator_cosim.vvp
+	printf '* Decimator in Icarus through d_cosim\n.model decimator_cosim d_cosim simulation="ivlng" sim_args=["%s"]\n' "$(abspath $<)" > $@
+
+cosim-demo: cosim
+	mkdir -p $(COSIM_DIR)/demo
+	cd $(COSIM_DIR)/demo && ROOT=$(CURDIR) ngspice -b $(CURDIR)/benches/cosim_demo.spice
+
+decimator-bench:
+	$(PYTHON) benches/decimator_bench.py
+
+flow:
+	flow/run.sh
+
+flow-bench:
+	$(PYTHON) benches/flow_bench.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,24 @@
+* loop bench: whole macro and decimator at +10 nA
+
+.param i_f=10n code_p=7 code_n=7
+.param pd_release=95u pd_enter=1 pd_wake=2 vref_time=1 vref_step=0
+.include benches/drivers.spice
+
+* decimator in d_cosim, M = 256
+vm2 m2 0 0
+vm1 m1 0 0
+vm0 m0 0 0
+.include benches/decimator_loop.spice
+
+.ic v(re)=0.3 v(ce)=0.312
+.options method=gear reltol=1e-4
+.control
+save v(clk) v(pd) v(re) v(refpin) v(ce) i(vwe) v(dp) v(dn) v(valid)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13)
+tran 0.5u 7.2m 0 2u
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(clk) v(pd) v(re) v(refpin) v(ce) i(vwe) v(dp) v(dn) v(valid)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13)
+.endc
+.end

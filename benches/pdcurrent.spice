@@ -1,0 +1,16 @@
+* power-down bench: supply current with the clock running
+
+.param i_f=1n code_p=7 code_n=7
+.param pd_release=1 pd_enter=2 pd_wake=3 vref_time=4 vref_step=0
+.include benches/drivers.spice
+
+.ic v(re)=0.3 v(ce)=0.3
+.options method=gear reltol=1e-4
+.control
+save v(clk) v(pd) i(vdd) i(vddl)
+tran 0.5u 1.3m 0 2u
+set wr_singlescale
+set wr_vecnames
+wrdata pdcurrent.dat v(clk) v(pd) i(vdd) i(vddl)
+.endc
+.end

@@ -1,0 +1,16 @@
+* power bench: supply power at +1 nA
+
+.param i_f=1n code_p=7 code_n=7
+.param pd_release=95u pd_enter=1 pd_wake=2 vref_time=1 vref_step=0
+.include benches/drivers.spice
+
+.ic v(re)=0.3 v(ce)=0.3
+.options method=gear reltol=1e-4
+.control
+save v(clk) v(pd) i(vdd) i(vddl)
+tran 0.5u 3.3m 0 2u
+set wr_singlescale
+set wr_vecnames
+wrdata power.dat v(clk) v(pd) i(vdd) i(vddl)
+.endc
+.end

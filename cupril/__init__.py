@@ -1,0 +1,1 @@
+"""Cupril potentiostat macro: electrode ladder, measurements and trim."""

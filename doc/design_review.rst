@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and were given only the specification, the plan and the locked limits.
+Their findings are listed below with the fix that was adopted and the bench
+or test that covers each one. A second reading of the plan, and a review of
+the changed sign detectors, follow in their own tables.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Entry
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Tying the detectors' negative supply to a node at VSS after D1 = D2 = 0
+       strengthens the pull-down and lowers a trip point that is already below
+       both inputs, so the common-mode action is positive feedback.
+     - serious
+     - Superseded by the floating-inverter detectors (see C1 below), whose
+       reservoir floats to the inputs' common mode on every clock.
+     - detector bench, thresholds after a common-mode step of +20 mV and -20 mV
+   * - R2
+     - A 1 mV resolution against a 3.7 mV packet step makes every source
+       packet overshoot into a sink packet, and the count carries
+       n (I_P - I_N) / M, up to 0.4 nA on a true 1 nA.
+     - serious
+     - The no-fire band is at least half a step on each side and narrower than
+       one step. It is set by a designed offset of opposite sign in the two
+       detectors.
+     - detector bench (band half-widths); ripple bench prints n/M at +1 nA
+   * - R3
+     - At 15 nA after 200 clocks of power-down RE is about 217 mV off and
+       recovery takes about 172 clocks.
+     - serious
+     - The wake row is benched at 1 nA. The datasheet states the largest
+       power-down charge recovered within 96 clocks.
+     - wake bench at 1 nA; recovery envelope as a make target (not built yet)
+   * - R4
+     - Power-down holds the multiplier's PMOS gates at VDD, the start-up
+       condition, so the injector fights the pull-down.
+     - serious
+     - Power-down gates the start-up device off.
+     - pdcurrent bench; startup bench with PD held through a VDD ramp
+   * - R5
+     - Clearing the flip-flops stops neither their clock nor the reservoir
+       precharge, 1 to 6 nA in power-down.
+     - serious
+     - CLK is gated by PD in its first receiver, and the detectors rest in
+       their precharge state with no path between the rails.
+     - pdcurrent bench with CLK running, from a transient
+   * - R6
+     - A gate line pulled to a rail in power-down takes 16 to 77 clocks to
+       recharge from a 1 nA branch.
+     - serious
+     - The arrays are held off by their cascode gates, and the gate lines
+       keep their charge.
+     - wake bench; startup bench loaded with the gate lines
+   * - R7
+     - An additive trim's step grows to 7.2% at the low-resistance corner and
+       the gain error reaches 6.1%.
+     - serious
+     - A ratio trim, with steps of at most 5.5% at every code and corner, and
+       a search that ends by comparing the two nearest codes.
+     - outstage bench (largest step); trim bench (gain_trimmed)
+   * - R8
+     - One reservoir cannot be tied and precharged on consecutive clocks.
+     - moderate
+     - Every clock has a precharge phase (CLK high) and an evaluation phase
+       (CLK low), and both reservoirs are precharged on every clock.
+     - detector bench, a run of agreeing clocks followed by source and sink runs
+   * - R9
+     - Headroom was checked at 0 C. At 60 C two devices need 230 mV of the
+       200 mV available.
+     - moderate
+     - The mirror gets at least 115 mV and the cascode the remaining 85 mV.
+     - outstage bench at CE = 0.2 V and 0.35 V, and at ff, 0.55 V, 60 C
+   * - R10
+     - The untrimmed count ratio sits at the edge of the planned bound.
+     - moderate
+     - The function row bounds the ratio to 0.5 to 2.0, and the nominal code
+       is the one nearest 30 nA at the typical corner and 27 C.
+     - loop bench (function_corners)
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Entry
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With one floating supply terminal the settled detectors always agree.
+       At 0.7 V with RE 10 mV below VREF, tying the positive terminal to B
+       drains B until both outputs are low. The outputs differ only while the
+       trip point crosses the inputs, at a moment that moves with the corner.
+     - serious
+     - Each detector is a floating-inverter comparator. Both source terminals
+       of its inverter pair are fed from one reservoir capacitor that is
+       precharged and then isolated from both rails, and a latch resolves the
+       pre-amplifier's output.
+     - detector bench, source, sink and idle decisions at each corner
+   * - C2
+     - The reservoir selection after a packet is undefined, and returning to
+       the rails after a packet allows a packet on every second clock only,
+       15 nA from 30 nA packets.
+     - serious
+     - No selection is left. Both detectors are precharged on every clock
+       whatever the last decision was.
+     - detector bench, consecutive source and sink decisions at 0.55 V and 0.7 V
