@@ -2,6 +2,7 @@
 
 .param i_f=1n code_p=7 code_n=7
 .param pd_release=95u pd_enter=1.375m pd_wake=5.375m vref_time=1 vref_step=0
+.param ramp_start=0 ramp_rate=0 ramp_time=0
 .include benches/drivers.spice
 
 .ic v(re)=0.3 v(ce)=0.3

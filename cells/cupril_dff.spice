@@ -1,39 +1,42 @@
 * cupril_dff static flip-flop with clear
 .subckt cupril_dff d clk clr q qb vdd vss
 
-* local clock phases
-xclkbp clkb clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u ; logic unit, balances 0.3u nmos (fo4_delay.csv)
-xclkbn clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic unit, L=0.13 leaks least (corner_current.csv Vgs=0)
-xclkip clki clkb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ; logic unit
-xclkin clki clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic unit
+* local clock phases and clear complement
+xclrbp clrb clr vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit
+xclrbn clrb clr vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
+xclkbp clkb clk vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, balances 0.3u nmos (fo4_delay.csv)
+xclkbn clkb clk vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
+xclkip clki clkb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit
+xclkin clki clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
 
-* master: transparent while clk is low
-xt1n d clkb m vss sg13_lv_nmos w=0.3u l=0.13u ; pass gate, logic unit
-xt1p d clki m vdd sg13_lv_pmos w=0.4u l=0.13u ; pass gate, logic unit
-xm1pa mx m vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; nor stack, twice the unit for two in series
-xm1pb mb clr mx vdd sg13_lv_pmos w=0.8u l=0.13u ; nor stack, twice the unit for two in series
-xm1na mb m vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic unit
-xm1nb mb clr vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic unit
-xm2p mf mb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ; logic unit, no fight since the loop closes only when the pass gate opens
-xm2n mf mb vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic unit
-xt2n mf clki m vss sg13_lv_nmos w=0.3u l=0.13u ; feedback gate, closed while clk is high
-xt2p mf clkb m vdd sg13_lv_pmos w=0.4u l=0.13u ; feedback gate
+* master: transparent while clk is low; clear stores a 0, so the slave
+* copies a 0 when clear falls while clk is high
+xt1n d clkb m vss sg13_lv_nmos w=0.15u l=0.13u ; pass gate, logic unit
+xt1p d clki m vdd sg13_lv_pmos w=0.15u l=0.5u ; pass gate, logic unit
+xm1pa mb m vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; nand, logic unit
+xm1pb mb clrb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; nand, logic unit
+xm1na mb m mx vss sg13_lv_nmos w=0.3u l=0.13u ; nand stack, twice the unit for two in series
+xm1nb mx clrb vss vss sg13_lv_nmos w=0.3u l=0.13u ; nand stack, twice the unit for two in series
+xm2p mf mb vdd vdd sg13_lv_pmos w=0.15u l=2u ; weak keeper, loses to the input pass gate at the falling edge
+xm2n mf mb vss vss sg13_lv_nmos w=0.15u l=0.13u ; weak keeper, short L is the weak, low-leakage nmos here (corner_current.csv)
+xt2n mf clki m vss sg13_lv_nmos w=0.15u l=0.13u ; feedback gate, closed while clk is high
+xt2p mf clkb m vdd sg13_lv_pmos w=0.15u l=0.5u ; feedback gate
 
 * slave: transparent while clk is high
-xt3n mb clki s vss sg13_lv_nmos w=0.3u l=0.13u ; pass gate, logic unit
-xt3p mb clkb s vdd sg13_lv_pmos w=0.4u l=0.13u ; pass gate, logic unit
-xs1pa sx s vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; nor stack, twice the unit for two in series
-xs1pb q clr sx vdd sg13_lv_pmos w=0.8u l=0.13u ; nor stack, twice the unit for two in series
-xs1na q s vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic unit
-xs1nb q clr vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic unit
-xs2p sf q vdd vdd sg13_lv_pmos w=0.4u l=0.13u ; logic unit, no fight since the loop closes only when the pass gate opens
-xs2n sf q vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic unit
-xt4n sf clkb s vss sg13_lv_nmos w=0.3u l=0.13u ; feedback gate, closed while clk is low
-xt4p sf clki s vdd sg13_lv_pmos w=0.4u l=0.13u ; feedback gate
+xt3n mb clki s vss sg13_lv_nmos w=0.15u l=0.13u ; pass gate, logic unit
+xt3p mb clkb s vdd sg13_lv_pmos w=0.15u l=0.5u ; pass gate, logic unit
+xs1pa sx s vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; nor stack, twice the unit for two in series
+xs1pb q clr sx vdd sg13_lv_pmos w=0.3u l=0.5u ; nor stack, twice the unit for two in series
+xs1na q s vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
+xs1nb q clr vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
+xs2p sf q vdd vdd sg13_lv_pmos w=0.15u l=2u ; weak keeper, so the master wins while both pass gates conduct at the rising edge
+xs2n sf q vss vss sg13_lv_nmos w=0.15u l=0.13u ; weak keeper, short L is the weak, low-leakage nmos here (corner_current.csv)
+xt4n sf clkb s vss sg13_lv_nmos w=0.15u l=0.13u ; feedback gate, closed while clk is low
+xt4p sf clki s vdd sg13_lv_pmos w=0.15u l=0.5u ; feedback gate
 
 * complement output
-xqbp qb q vdd vdd sg13_lv_pmos w=0.4u l=0.13u ; logic unit
-xqbn qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic unit
+xqbp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit
+xqbn qb q vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
 
 * wire estimates
 cw1 clkb vss 1f

@@ -120,3 +120,67 @@ Second reading of the plan
      - No selection is left. Both detectors are precharged on every clock
        whatever the last decision was.
      - detector bench, consecutive source and sink decisions at 0.55 V and 0.7 V
+
+Review of the changed sign detectors
+------------------------------------
+
+The floating-inverter detectors (entry C1) change the plan, so they were
+reviewed again by a reviewer who was given only the specification and the
+changed plan. The reviewer worked each case in ngspice on test circuits of
+their own with the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Entry
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Mismatch against the no-fire band. With 8/2 um input devices the
+       detector's offset sigma is 0.76 mV. At ff, 0.55 V, 60 C the band is
+       5.25 mV wide against a 4.30 mV step, and 19% of dies get a band
+       narrower than one step. A band of 3.0 mV against a 3.7 mV step gave
+       n/M = 3.4% at 1 nA in a behavioural loop.
+     - serious
+     - The detector's offset sigma must stay below 0.46 mV, about 44 um2 of
+       gate a device, or the band must come from one comparator whose own
+       offset moves only the band's centre.
+     - open: detector bench mismatch samples; ripple bench n/M
+   * - D2
+     - The pre-amplifier does not hold its integral. Once the reservoir is
+       empty the outputs return to static inverter levels, and its gain at a
+       fixed strobe time falls to 0.1 to 2.8 at one corner or the other. The
+       plan defined neither the strobe nor the output reset level.
+     - serious
+     - The latch is driven by the pre-amplifier's outputs and regenerates
+       while they still diverge, with no separate strobe.
+     - detector bench, decisions and band at each corner
+   * - D3
+     - Kickback onto VREF through its 10 kohm source peaks at 0.48 mV (tt) to
+       2.91 mV (ff, 0.7 V, 60 C) 13 to 22 ns into evaluation.
+     - moderate
+     - The decision is taken microseconds after the kickback has decayed
+       (time constant of about 0.1 ns on the input's own capacitance).
+     - detector bench prints the kickback at the decision
+   * - D4
+     - In power-down the two detectors leak 2.4 nA at ff, 60 C against the
+       1 nA stretch row, 66 pA at typical.
+     - minor
+     - Stretch row only. Long or stacked series switches can cut it later.
+     - pdcurrent at fast_hot (stretch)
+   * - D5
+     - A PD release 50 ns before a rising edge leaves 50 ns of evaluation, and
+       clock 1 can carry a wrong or runt packet.
+     - minor
+     - The first 96 clocks are blanked by the decimator, so a wrong first
+       packet does not reach the count.
+     - wake bench
+   * - D6
+     - The offset of a width ratio k is larger than n UT ln(k): 2.53 mV at
+       k = 1.06 against 1.71 mV.
+     - minor
+     - The ratio is set from transient runs of the detector bench.
+     - detector bench
