@@ -43,5 +43,6 @@ rwe we_src we 1k
 .include cells/cupril.spice
 .include benches/electrode.spice
 xcell we re ce electrode i_f={i_f} ramp_start={ramp_start} ramp_rate={ramp_rate} ramp_time={ramp_time}
++ hold_time={pd_release - 10u} hold_level={hold_level}
 xmacro vdd vddl 0 clk pd trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3
 + refpin re ce we dp dn cupril

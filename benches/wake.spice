@@ -2,14 +2,13 @@
 
 .param i_f=1n code_p=7 code_n=7
 .param pd_release=95u pd_enter=1.375m pd_wake=5.375m vref_time=1 vref_step=0
-.param ramp_start=0 ramp_rate=0 ramp_time=0
+.param ramp_start=0 ramp_rate=0 ramp_time=0 hold_level=0.3
 .include benches/drivers.spice
 
-.ic v(re)=0.3 v(ce)=0.3
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3 chgtol=1e-16
 .control
 save v(clk) v(pd) v(re) v(refpin) v(dp) v(dn)
-tran 0.5u 9.9m 0 2u
+tran 0.5u 9.9m 0 2u uic
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(clk) v(pd) v(re) v(refpin) v(dp) v(dn)

@@ -62,10 +62,11 @@ def fit(q, alpha, f_low=0.1, f_high=1e6, branches_per_decade=2, margin_decades=1
 
 
 def subcircuit(name, ladder):
-    lines = [f".subckt {name} plus minus"]
+    """Ladder subcircuit; every capacitor starts at the parameter start (V)."""
+    lines = [f".subckt {name} plus minus start=0"]
     for k, (resistor, capacitor) in enumerate(zip(ladder.resistors, ladder.capacitors)):
         lines.append(f"r{k} plus n{k} {resistor:.6g}")
-        lines.append(f"c{k} n{k} minus {capacitor:.6g}")
-    lines.append(f"cend plus minus {ladder.end_capacitor:.6g}")
+        lines.append(f"c{k} n{k} minus {capacitor:.6g} ic={{start}}")
+    lines.append(f"cend plus minus {ladder.end_capacitor:.6g} ic={{start}}")
     lines.append(f".ends {name}")
     return "\n".join(lines)

@@ -109,13 +109,12 @@ class TransistorBackend:
         body = f"""* trim loop run {name}
 .param i_f={current:g} code_p={code_p} code_n={code_n}
 .param pd_release={RELEASE:g} pd_enter=1 pd_wake=2 vref_time=1 vref_step=0
-.param ramp_start={ramp[0]:g} ramp_rate={ramp[1]:g} ramp_time={ramp[2]:g}
+.param ramp_start={ramp[0]:g} ramp_rate={ramp[1]:g} ramp_time={ramp[2]:g} hold_level=0.3
 .include benches/drivers.spice
-.ic v(re)=0.3 v(ce)={0.3 + current * 1.2e6:.4f}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3 chgtol=1e-16
 .control
 save v(clk) v(pd) v(re) v(refpin) i(vwe) v(dp) v(dn)
-tran 0.5u {stop:g} 0 2u
+tran 0.5u {stop:g} 0 2u uic
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat v(clk) v(pd) v(re) v(refpin) i(vwe) v(dp) v(dn)

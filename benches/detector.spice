@@ -1,0 +1,200 @@
+* Sign detector bench
+
+* Stimulus by clock index c, which steps in mid precharge. Clocks 2, 53 and 104 start sweeps
+* of 49 clocks, clocks 153 to 178 are idle, low, high and idle, and CLK stays high from t_pd on.
+.param vref_nom = 0.3
+.param t_pd = 3581u
+.func common(c) {c >= 51 && c < 102 ? 20m : c >= 102 && c < 153 ? -20m : 0}
+.func offset(c) {c < 51 ? -6m + 0.25m*max(c - 2, 0) : c < 102 ? -6m + 0.25m*max(c - 53, 0) : c < 153 ? -6m + 0.25m*max(c - 104, 0) : c >= 165 && c < 171 ? -10m : c >= 171 && c < 177 ? 10m : 0}
+
+* Supplies, the detectors' own apart
+vdd_cell vdd_cell 0 {vdd}
+vdd_drive vdd_drive 0 {vdd}
+
+* VREF through 10 kOhm and RE through the solution resistance, stepped in mid precharge
+bvref vref_src 0 v = {vref_nom} + common(floor((time - 5u)/20u))
+bre re_src 0 v = {vref_nom} + common(floor((time - 5u)/20u)) + offset(floor((time - 5u)/20u))
+rvref vref_src vref 10k
+rre re_src re 18.5k
+cw_vref vref 0 5f
+cw_re re 0 5f
+
+* Clock at 50 kHz with 50 ns edges through 10 kOhm, held high from t_pd on
+vclk_free clk_free 0 pulse(0 {vdd} 0 50n 50n 9.95u 20u)
+bclk clk_src 0 v = time < {t_pd} ? v(clk_free) : {vdd}
+rclk clk_src clk_in 10k
+
+* Inverter chain on VDD, sized as the kit's sg13g2_inv_1
+xclk1p clk_n clk_in vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u
+xclk1n clk_n clk_in 0 0 sg13_lv_nmos w=0.74u l=0.13u
+xclk2p pre_drive clk_n vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u
+xclk2n pre_drive clk_n 0 0 sg13_lv_nmos w=0.74u l=0.13u
+xclk3p preb_drive pre_drive vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u
+xclk3n preb_drive pre_drive 0 0 sg13_lv_nmos w=0.74u l=0.13u
+vmeter_pre pre_drive pre 0
+vmeter_preb preb_drive pre_b 0
+
+xdut vref re pre pre_b s1 s2 vdd_cell 0 cupril_dbamp
+
+* Flip-flop inputs: two inverter gates and 1 fF of wire on each output
+xload1ap load1a s1 vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u
+xload1an load1a s1 0 0 sg13_lv_nmos w=0.74u l=0.13u
+xload1bp load1b s1 vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u
+xload1bn load1b s1 0 0 sg13_lv_nmos w=0.74u l=0.13u
+cw_s1 s1 0 1f
+xload2ap load2a s2 vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u
+xload2an load2a s2 0 0 sg13_lv_nmos w=0.74u l=0.13u
+xload2bp load2b s2 vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u
+xload2bn load2b s2 0 0 sg13_lv_nmos w=0.74u l=0.13u
+cw_s2 s2 0 1f
+
+.control
+set num_threads=1
+* Tighten chgtol: with the default the run stops with 'timestep too small' at vref on clock edges
+option method=gear reltol=1e-4 chgtol=1e-16
+save v(vref) v(vref_src) v(s1) v(s2) v(xdut.o_ref_sink) v(xdut.o_re_sink) v(xdut.o_ref_source) v(xdut.o_re_source) i(vdd_cell) i(vmeter_pre) i(vmeter_preb)
+tran 20n 3700u 0 100n
+if time[length(time) - 1] < 3699u
+  echo "detector bench: transient stopped early"
+  quit 1
+end
+echo "detector bench: transient done, measuring"
+
+* Prepare per-sample flags
+let vd = @vdd_cell[dc]
+let vh = vd/2
+let points = length(time)
+let dt = 0.5*vecd(time)
+let sink_done = ((v(xdut.o_ref_sink) gt vh) + (v(xdut.o_re_sink) gt vh)) gt 0
+let source_done = ((v(xdut.o_ref_source) gt vh) + (v(xdut.o_re_source) gt vh)) gt 0
+let high1 = v(s1) gt vh
+let high2 = v(s2) gt vh
+let kick = abs(v(vref) - v(vref_src))
+
+* Sweep the three sections: thresholds, monotony and decision time
+echo "detector bench: reading the three sweeps"
+compose first values 2 53 104
+let thr_snk = vector(3)
+let thr_src = vector(3)
+let flips = 0
+let decide_sweep = 0
+let section = 0
+while section < 3
+  let ones1 = 0
+  let ones2 = 0
+  let changes1 = 0
+  let changes2 = 0
+  let k = 0
+  while k < 49
+    let c = first[section] + k
+    let t_fall = c*20u + 10.025u
+    let t_rise = t_fall + 10u
+    let index = floor(mean(time lt (t_rise - 0.2u))*points + 0.5)
+    let bit1 = high1[index]
+    let bit2 = high2[index]
+    if k > 0
+      let changes1 = changes1 + (bit1 ne last1)
+      let changes2 = changes2 + (bit2 ne last2)
+    end
+    let last1 = bit1
+    let last2 = bit2
+    let ones1 = ones1 + bit1
+    let ones2 = ones2 + bit2
+    let window = (time gt t_fall)*(time lt t_rise)
+    let t_sink = vecmin(time + 1 - sink_done*window) - t_fall
+    let t_source = vecmin(time + 1 - source_done*window) - t_fall
+    let t_out1 = vecmin(time + 1 - (high1 eq bit1)*window) - t_fall
+    let t_out2 = vecmin(time + 1 - (high2 eq bit2)*window) - t_fall
+    let t_latch = (t_sink + t_source + abs(t_sink - t_source))/2
+    let t_out = (t_out1 + t_out2 + abs(t_out1 - t_out2))/2
+    let t_decide = (t_latch + t_out + abs(t_latch - t_out))/2
+    let decide_sweep = (decide_sweep + t_decide + abs(decide_sweep - t_decide))/2
+    let k = k + 1
+  end
+  let flips = flips + abs(changes1 - 1) + abs(changes2 - 1)
+  let thr_snk[section] = -6 + 0.25*(49 - ones1) - 0.125
+  let thr_src[section] = -6 + 0.25*ones2 - 0.125
+  let section = section + 1
+end
+
+* Report the band and its common-mode shifts
+let band_snk_mv = thr_snk[0]
+let band_src_mv = thr_src[0]
+let band_half_mv = (abs(band_snk_mv) + abs(band_src_mv) - abs(abs(band_snk_mv) - abs(band_src_mv)))/2
+let shift_snk_up_mv = thr_snk[1] - thr_snk[0]
+let shift_src_up_mv = thr_src[1] - thr_src[0]
+let shift_snk_down_mv = thr_snk[2] - thr_snk[0]
+let shift_src_down_mv = thr_src[2] - thr_src[0]
+let decide_sweep_us = decide_sweep*1e6
+echo "band_src_mv = $&band_src_mv"
+echo "band_snk_mv = $&band_snk_mv"
+echo "band_half_mv = $&band_half_mv"
+echo "shift_src_up_mv = $&shift_src_up_mv"
+echo "shift_snk_up_mv = $&shift_snk_up_mv"
+echo "shift_src_down_mv = $&shift_src_down_mv"
+echo "shift_snk_down_mv = $&shift_snk_down_mv"
+echo "sweep_flips = $&flips"
+echo "decide_sweep_us = $&decide_sweep_us"
+
+* Check every clock of the idle, source and sink run
+echo "detector bench: checking clocks 153 to 178"
+let errors = 0
+let decide = 0
+let kick_decision = 0
+let kick_eval = 0
+let kick_clock = 0
+let c = 153
+while c < 179
+  let want1 = (c ge 171)*(c lt 177)
+  let want2 = (c ge 165)*(c lt 171)
+  let t_fall = c*20u + 10.025u
+  let t_rise = t_fall + 10u
+  let index = floor(mean(time lt (t_rise - 0.2u))*points + 0.5)
+  let bit1 = high1[index]
+  let bit2 = high2[index]
+  let errors = errors + (bit1 ne want1) + (bit2 ne want2)
+  let window = (time gt t_fall)*(time lt t_rise)
+  let t_sink = vecmin(time + 1 - sink_done*window) - t_fall
+  let t_source = vecmin(time + 1 - source_done*window) - t_fall
+  let t_out1 = vecmin(time + 1 - (high1 eq bit1)*window) - t_fall
+  let t_out2 = vecmin(time + 1 - (high2 eq bit2)*window) - t_fall
+  let t_latch = (t_sink + t_source + abs(t_sink - t_source))/2
+  let t_out = (t_out1 + t_out2 + abs(t_out1 - t_out2))/2
+  let t_decide = (t_latch + t_out + abs(t_latch - t_out))/2
+  let decide = (decide + t_decide + abs(decide - t_decide))/2
+  let near_sink = (time gt (t_fall + t_sink - 20n))*(time lt (t_fall + t_sink + 20n))
+  let near_source = (time gt (t_fall + t_source - 20n))*(time lt (t_fall + t_source + 20n))
+  let kick_now = vecmax(kick*((near_sink + near_source) gt 0))
+  let kick_decision = (kick_decision + kick_now + abs(kick_decision - kick_now))/2
+  let kick_now = vecmax(kick*window)
+  let kick_eval = (kick_eval + kick_now + abs(kick_eval - kick_now))/2
+  let kick_now = vecmax(kick*(time gt (t_fall - 10u))*(time lt t_rise))
+  let kick_clock = (kick_clock + kick_now + abs(kick_clock - kick_now))/2
+  let c = c + 1
+end
+let decide_us = decide*1e6
+let margin_us = (10u - decide)*1e6
+let kickback_mv = kick_decision*1e3
+let kickback_eval_mv = kick_eval*1e3
+let kickback_edge_mv = kick_clock*1e3
+echo "decision_errors = $&errors"
+echo "decide_us = $&decide_us"
+echo "margin_us = $&margin_us"
+echo "kickback_mv = $&kickback_mv"
+echo "kickback_eval_mv = $&kickback_eval_mv"
+echo "kickback_edge_mv = $&kickback_edge_mv"
+
+* Energy per clock over the same 26 clocks, from the detectors' supply and into pre and pre_b
+let run = (time gt 3060.025u)*(time lt 3580.025u)
+let energy_fj = -vd*mean(i(vdd_cell)*dt*run)*points/26*1e15
+let pin_current = i(vmeter_pre) + i(vmeter_preb)
+let pin_energy_fj = vd*mean((pin_current + abs(pin_current))/2*dt*run)*points/26*1e15
+echo "energy_fj = $&energy_fj"
+echo "pin_energy_fj = $&pin_energy_fj"
+
+* Supply current with CLK held high, averaged over the last 50 us
+let hold = time gt 3650u
+let pd_leak_pa = -mean(i(vdd_cell)*dt*hold)*points/50u*1e12
+echo "pd_leak_pa = $&pd_leak_pa"
+.endc
+.end
