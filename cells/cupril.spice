@@ -16,8 +16,8 @@ xlogic clk pd trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3
 
 * packet output stage and its bias
 xstage ce src src_b snk snk_b pd_int pd_b tp0 tp1 tp2 tp3 tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3
-+ tnb0 tnb1 tnb2 tnb3 source_reference sink_reference source_cascode sink_cascode vdd vss cupril_outstage
-xbias pd_int pd_b source_reference sink_reference source_cascode sink_cascode vdd vss cupril_bias
++ tnb0 tnb1 tnb2 tnb3 source_reference sink_reference source_cascode sink_cascode ready vdd vss cupril_outstage
+xbias pd_int pd_b source_reference sink_reference source_cascode sink_cascode ready vdd vss cupril_bias
 
 * packet streams on the logic rail
 xshift_p src dp vdd vddl vss cupril_lshift

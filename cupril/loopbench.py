@@ -96,9 +96,8 @@ def packet_streams(waves, clocks, logic_rail):
     return source, sink
 
 
-def decimator_output(waves, clocks, logic_rail):
+def decimator_output(waves, clocks, threshold):
     """Count of the first window, read one half clock after valid rises."""
-    threshold = logic_rail / 2
     valid = rising_edges(waves.time, waves.column("v(valid)"), threshold)
     valid = valid[valid > clocks.release]
     if valid.size == 0:
@@ -110,9 +109,12 @@ def decimator_output(waves, clocks, logic_rail):
     return measure.signed_count(bits), first_valid_clock
 
 
-def loop_figures(waves, logic_rail, window):
+def loop_figures(waves, logic_rail, window, decimated=None, threshold=None):
+    """Figures of the loop run; the decimator's outputs may come from a replay file."""
     clocks = Clocks(waves, logic_rail)
-    count, valid_clock = decimator_output(waves, clocks, logic_rail)
+    if decimated is None:
+        decimated, threshold = waves, logic_rail / 2
+    count, valid_clock = decimator_output(decimated, clocks, threshold)
     if valid_clock != BLANK_CLOCKS + window:
         raise measure.MeasureError(f"valid came at clock {valid_clock}, not {BLANK_CLOCKS + window}")
     source, sink = packet_streams(waves, clocks, logic_rail)
@@ -221,6 +223,7 @@ def main(argv=None):
     parser.add_argument("--logic-rail", type=float, default=None, help="VDDL in volts (default: $SIGNOFF_VDDL)")
     parser.add_argument("--supply", type=float, default=None, help="VDD in volts (default: $SIGNOFF_VDD)")
     parser.add_argument("--window", type=int, default=256)
+    parser.add_argument("--decimator", help="decimator replay file, levels as fractions of VDDL (loop)")
     parser.add_argument("--last", type=int, default=48, help="clocks at the end taken as settled")
     parser.add_argument("--step-clock", type=int, default=32)
     parser.add_argument("--settle", type=float, default=200e-6, help="seconds skipped before PD current")
@@ -238,7 +241,10 @@ def main(argv=None):
     waves = Waveforms(data)
     print(f"reading {data}", flush=True)
     if args.mode == "loop":
-        figures = loop_figures(waves, rail, args.window)
+        if not args.decimator:
+            raise measure.MeasureError("the loop figures need --decimator")
+        replay = args.decimator if os.path.isabs(args.decimator) else os.path.join(os.path.dirname(data), args.decimator)
+        figures = loop_figures(waves, rail, args.window, Waveforms(replay), 0.5)
     elif args.mode == "ripple":
         figures = ripple_figures(waves, rail, args.last)
     elif args.mode == "wake":

@@ -21,7 +21,7 @@ import numpy as np
 from cupril import loopbench, measure, spice
 
 TARGET = 30e-9
-NOMINAL_CODE = 7
+NOMINAL_CODE = 9
 CODES = range(16)
 TRIM_TEMPERATURE = 37.0
 CALIBRATION_CURRENT = 15e-9
@@ -111,10 +111,11 @@ class TransistorBackend:
 .param pd_release={RELEASE:g} pd_enter=1 pd_wake=2 vref_time=1 vref_step=0
 .param ramp_start={ramp[0]:g} ramp_rate={ramp[1]:g} ramp_time={ramp[2]:g} hold_level=0.3
 .include benches/drivers.spice
-.options method=gear reltol=1e-3 chgtol=1e-16
+.options method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-14 rshunt=1e13
 .control
 save v(clk) v(pd) v(re) v(refpin) i(vwe) v(dp) v(dn)
-tran 0.5u {stop:g} 0 2u uic
+optran 1 1 1 1u 5m 0
+tran 0.5u {stop:g} 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat v(clk) v(pd) v(re) v(refpin) i(vwe) v(dp) v(dn)

@@ -155,16 +155,18 @@ their own with the kit's models.
        fixed strobe time falls to 0.1 to 2.8 at one corner or the other. The
        plan defined neither the strobe nor the output reset level.
      - serious
-     - The latch is driven by the pre-amplifier's outputs and regenerates
-       while they still diverge, with no separate strobe.
-     - detector bench, decisions and band at each corner
+     - The pre-amplifier outputs are reset to VREF, the inputs' common mode,
+       and the latch is driven by those outputs and fed from the floating
+       reservoir through a current limiter, so it fires with no separate
+       strobe at a time that follows the inverters' own speed.
+     - detector bench, decisions, band and decision time at each corner
    * - D3
      - Kickback onto VREF through its 10 kohm source peaks at 0.48 mV (tt) to
        2.91 mV (ff, 0.7 V, 60 C) 13 to 22 ns into evaluation.
      - moderate
-     - The decision is taken microseconds after the kickback has decayed
-       (time constant of about 0.1 ns on the input's own capacitance).
-     - detector bench prints the kickback at the decision
+     - The current-limited latch decides 0.2 to 1.6 us into evaluation, after
+       the edge kickback (5 to 12 mV for tens of nanoseconds) has decayed.
+     - detector bench prints the kickback at the decision (detector_kickback)
    * - D4
      - In power-down the two detectors leak 2.4 nA at ff, 60 C against the
        1 nA stretch row, 66 pA at typical.

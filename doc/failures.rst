@@ -42,3 +42,45 @@ fights the master through both pass gates for a few picoseconds at the edge,
 and trapezoidal ringing on those stiff nodes flipped the master. Every bench
 runs with gear integration and reltol = 1e-4, and the keepers were made weak
 (0.15/2 um PMOS) so that the master wins that fight by a wide margin.
+
+Decimator bridges stopped the loop transient
+--------------------------------------------
+
+With the decimator in d_cosim inside the macro's own transient, the loop bench
+stopped with 'timestep too small' at a clock edge (at 128 us, 350 us or 620 us
+depending on the tolerances), and XSPICE's default trtol of 1 made it five
+times slower than the same deck without the bridges. The decimator does not
+act back on the macro, so the loop deck now records CLK, PD, DP and DN as
+fractions of VDDL and replays them into the decimator in a second analysis of
+the same deck, still in ngspice through d_cosim.
+
+Output-stage gate lines charged from zero at the first release
+--------------------------------------------------------------
+
+Benches that started from a transient with uic began with the output stage's
+gate lines at the rails. Power-down keeps those lines floating, so at the
+first release they charged from the reference branches for about 55 clocks,
+no packet current flowed, and RE fell by 25 mV. The benches now take an
+operating point with PD low, the bias held in its running state by an initial
+condition on its start-up and ready nodes, then enter power-down for the
+first 90 us, as a macro that has run before would.
+
+Detector thresholds under mismatch
+----------------------------------
+
+The no-fire band is set by a designed width ratio in each detector, so its
+two edges carry independent mismatch. With 32 um2 NMOS and 8 um2 PMOS input
+devices the thresholds' sigma is 0.8 to 1.3 mV against a band edge of
+2.6 mV, and in the mismatch run at the typical corner 7 of 16 samples have a
+band edge under the 1.8 mV that the chatter bound needs. This is open: the
+band must come from one comparator whose own offset moves only the band's
+centre, or the input devices must grow to about 44 um2 each.
+
+Packet current under mismatch
+-----------------------------
+
+A 24-sample mismatch run of the output stage and bias at the typical corner
+gave 33.6 nA with a sigma of 19.7 nA on the source path, far beyond the trim
+span. The short-channel NMOS stacks of the turning mirror, the sink stage and
+the bias mirror carry most of it. A larger turning mirror lost its operating
+point on 3 of 16 codes at slow_cold and was reverted. This is open.

@@ -49,8 +49,32 @@ def test_ripple_counts_shares(tmp_path):
     assert figures["re_ripple_mv"] == pytest.approx(1 / np.sqrt(2), rel=0.05)
 
 
+def replay(tmp_path, path):
+    """The decimator's outputs as fractions of the rail, as the loop deck writes them."""
+    waves = loopbench.Waveforms(path)
+    names = ["time", "v(clk)", "v(valid)"] + [f"v(c{k})" for k in range(14)]
+    rows = np.column_stack([waves.column(name) / (1 if name == "time" else RAIL) for name in names])
+    target = tmp_path / "decimator.dat"
+    with target.open("w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.9e")
+    return target
+
+
+def test_loop_from_a_replay_file(tmp_path):
+    path, count = synthetic(tmp_path)
+    figures = loopbench.loop_figures(loopbench.Waveforms(path), RAIL, 256, loopbench.Waveforms(replay(tmp_path, path)), 0.5)
+    assert figures["count"] == count == 85
+
+
+def test_main_needs_the_replay_for_the_loop(tmp_path):
+    path, _ = synthetic(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        loopbench.main(["loop", "--data", str(path), "--logic-rail", "1.2"])
+
+
 def test_main_prints_figures(tmp_path, capsys):
     path, _ = synthetic(tmp_path)
-    assert loopbench.main(["loop", "--data", str(path), "--logic-rail", "1.2"]) == 0
+    assert loopbench.main(["loop", "--data", str(path), "--logic-rail", "1.2", "--decimator", str(replay(tmp_path, path))]) == 0
     out = capsys.readouterr().out
     assert "count = 85" in out and "count_error_pct = " in out

@@ -31,3 +31,57 @@ integrates the packets against the faradaic current.
                                    cupril_lshift x2 <───┘                   │ cupril_bias  │
                                    ──> DP, DN (VDDL) ──> decimator          └──────────────┘
 ```
+
+## Blocks
+
+| Cell | What it holds |
+|---|---|
+| `cells/cupril_dbamp.spice` | source and sink detectors: floating inverter pairs on 30 fF MIM reservoirs, latches driven by the pre-amplifier outputs, hold latches |
+| `cells/cupril_dff.spice` | static master-slave flip-flop with clear |
+| `cells/cupril_logic.spice` | CLK, PD and trim receivers on VDD, clock gating in power-down, detector phases, packet decode |
+| `cells/cupril_lshift.spice` | current-limited level shifter from VDD to VDDL with no static current |
+| `cells/cupril_outstage.spice` | source and sink paths: PMOS ratio-trim stage, switched 1:20 mirror, cascode packet switch, held gate lines |
+| `cells/cupril_bias.spice` | beta multiplier on rhigh, start-up, power-down pulls, reference and cascode branches, ready signal |
+| `cells/cupril.spice` | the top, instances only |
+| `rtl/decimator.sv` | up/down counter over windows of M clocks, blanking of 96 clocks after PD release, valid flag |
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 0.55 to 0.7 V | analog core and logic |
+| VDDL | supply | 1.08 to 1.32 V | level-shifter outputs |
+| VSS | ground | 0 V | |
+| CLK | in | VDDL | 50 kHz; detectors precharge while it is high |
+| PD | in | VDDL | high: power-down, CE held, bias off |
+| TRIM_P[3:0], TRIM_N[3:0] | in | VDDL | packet current codes, static; 9 is nominal |
+| VREF | in | 0.3 V | set point |
+| RE | in | near VREF | sense only |
+| CE | out | 0.2 to 0.35 V | packet output, high impedance between packets and in power-down |
+| WE | through | | carried across the macro, biased by the system |
+| DP, DN | out | VDDL | one-clock source and sink packet pulses |
+
+## Using the macro
+
+Bias WE and feed VREF, then release PD with CLK running. The decimator blanks
+the first 96 clocks after the release and then reports p - n over each window
+of M = 256 << m_sel clocks, with a one-clock valid pulse. Multiply the count
+by the trimmed packet current and divide by M to get the faradaic current.
+Trim each code at 37 C with `cupril/trim.py`, which calibrates the loop at
++15 nA and -15 nA and searches the code that puts each packet current nearest
+30 nA.
+
+## Running it
+
+You need the machine's EDA tools: ngspice 45 with the IHP SG13G2 models under
+`$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with the stock flow scripts in
+`$FLOW_HOME`, and `signoff`, the sign-off command that this project needs.
+Python 3.11 with numpy and pytest runs the measurement code.
+
+    make loop     # the macro in its loop at the typical corner: count, counted current and RE
+    make test     # unit tests, then the decimator's logic bench
+
+`make signoff` runs `signoff run` on every configuration in `signoff/`, which is
+what `.ci/run` does after the tests. Only a last line of SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that every failure is listed in `signoff/pending`,
+which CI prints.
