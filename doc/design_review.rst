@@ -60,15 +60,18 @@ Review of the plan
      - A gate line pulled to a rail in power-down takes 16 to 77 clocks to
        recharge from a 1 nA branch.
      - serious
-     - The arrays are held off by their cascode gates, and the gate lines
-       keep their charge.
+     - The arrays are held off by their cascode gates, and transmission gates
+       cut the gate lines from their diode devices, so the lines keep their
+       charge. The bias raises a ready signal once its start-up overshoot has
+       passed, and only then are the lines reconnected.
      - wake bench; startup bench loaded with the gate lines
    * - R7
      - An additive trim's step grows to 7.2% at the low-resistance corner and
        the gain error reaches 6.1%.
      - serious
-     - A ratio trim, with steps of at most 5.5% at every code and corner, and
-       a search that ends by comparing the two nearest codes.
+     - A ratio trim, I = I_ref (36 + code) / (51 - code), with output units
+       added and diode units removed, steps of 4.5% to 4.9% at every code and
+       corner, and a search that ends by comparing the two nearest codes.
      - outstage bench (largest step); trim bench (gain_trimmed)
    * - R8
      - One reservoir cannot be tied and precharged on consecutive clocks.
@@ -80,8 +83,12 @@ Review of the plan
      - Headroom was checked at 0 C. At 60 C two devices need 230 mV of the
        200 mV available.
      - moderate
-     - The mirror gets at least 115 mV and the cascode the remaining 85 mV.
-     - outstage bench at CE = 0.2 V and 0.35 V, and at ff, 0.55 V, 60 C
+     - The headroom is split the other way round from the plan's first fix:
+       the mirror runs at 3.2 to 3.5 kT/q of drain voltage, set by a replica
+       cascode bias, and the cascode keeps 100 to 124 mV at CE = 0.2 V. The
+       packet charge moves by at most 0.74% over the compliance range.
+     - outstage bench at CE = 0.2 V and 0.35 V (outstage_compliance), and at
+       ff, 0.55 V, 60 C outside CI
    * - R10
      - The untrimmed count ratio sits at the edge of the planned bound.
      - moderate

@@ -84,3 +84,31 @@ gave 33.6 nA with a sigma of 19.7 nA on the source path, far beyond the trim
 span. The short-channel NMOS stacks of the turning mirror, the sink stage and
 the bias mirror carry most of it. A larger turning mirror lost its operating
 point on 3 of 16 codes at slow_cold and was reverted. This is open.
+
+Loop transients stop at a detector decision
+-------------------------------------------
+
+Whole-macro transients stop with 'timestep too small' a few hundred
+nanoseconds after a falling CLK edge, where the detectors' latches regenerate,
+or where the bias's ready signal switches. The node that ngspice names is an
+input pin (CLK, PD or VREF), and the time moves with the step limit: 128 us
+with 1 us steps, 310 us with 0.25 to 0.5 us steps, 1.83 ms with 0.1 us steps
+at reltol 1e-3. Looser current and charge tolerances make it stop earlier
+(97 us), and more Newton iterations a step (itl4 = 100) do not help. At the
+slow_cold corner the operating point itself fails. The loop bench runs with
+0.1 us steps and reltol 1e-4, the detector bench's own settings, at about
+five times the cost of a clock with 1 us steps. In the fixed-seed offset run
+at the typical corner 2 of 16 samples reach the end. This is open, and it
+stands before most of the loop rows: the detectors' floating nodes and the
+bias's slow ready edge need either leakers that give every node a DC path or
+a restructured latch.
+
+Decimator replay one packet short at fast_hot
+---------------------------------------------
+
+At fast_hot the decimator counted 50 packets where the recorded DP and DN
+streams hold 51 in the same window (the typical run agreed at 85). The replay
+runs with 0.1 us steps, and at fast_hot a packet edge follows its clock edge
+by a few nanoseconds, so both can fall in one step and the decimator samples
+the new level. This is open: the replay needs steps well under the macro's
+20 ns launch delay around each clock edge.

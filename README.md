@@ -32,6 +32,48 @@ integrates the packets against the faradaic current.
                                    ──> DP, DN (VDDL) ──> decimator          └──────────────┘
 ```
 
+## Results
+
+Every figure below comes from the schematic (SPICE netlists with estimated
+wire loads; no block is drawn yet), from one `signoff run signoff/cupril.toml`
+of this tree on 2026-12-23. No figure comes from an extracted layout or from
+the model, which is not written yet. `signoff/pending` lists every row that is
+not met and why.
+
+| Row | Limit | typical | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| function_typical, decimator count against the WE current at +10 nA, code 9 | within 10% | -0.65% (85 packets, 9.96 nA against 10.03 nA) | | | met |
+| function_corners, counted over applied current | 0.5 to 2.0 | 0.993 | operating point fails | 0.573 | open |
+| RE offset in the loop run (mean over the window) | | 1.5 mV | | 9.8 mV | printed |
+| power-down current | 1 nA | 0.27 nA | | 8.0 nA (stretch) | met at typical |
+| bias start-up after a supply ramp and PD release | 200 us | 41 us | 109 us | 14 us | met |
+| detector no-fire band, source and sink edge | 1.8 to 3.7 mV | -2.63, +2.63 mV | -2.63, +2.13 mV | -2.88, +3.63 mV | met |
+| detector band under mismatch, 16 samples | 1.8 mV | 0.13 mV worst | | | open |
+| detector decisions over idle, source and sink runs | no error | 0 (also at 0.55 V and 0.7 V) | 0 | 0 | met |
+| detector decision margin to the next edge | 1 us | 9.75 us | 8.42 us | 9.76 us | met |
+| detector kickback on VREF at the decision | 0.5 mV | 0.12 mV | 0.02 mV | 0.06 mV | met |
+| packet current at the nominal code 9, source and sink | | 30.2, 30.1 nA | 18.7, 18.9 nA | 51.4, 50.7 nA | printed |
+| largest trim step | 5.5% | 4.83% | 4.87% | 4.69% | met |
+| packet charge over CE compliance | 1% | -0.64% | -0.57% | -0.74% | met |
+| packet change from cascode kickback | 0.5% | -0.19% | -0.33% | 0.15% | met |
+| decimator logic bench, reset test, first valid | 0 | 0, 0, 0 | | | met |
+| decimator flow: violations, setup and hold slack (5% derate) | 0, >= 0 | 0, 15.0 us, 0.18 ns | | | met |
+| decimator power at 50 kHz (reported apart) | | 258 nW | | | printed |
+
+One loop run of 7.2 ms (95 us of power-down and 355 clocks) took about 45
+minutes of CPU at the typical corner and 43 minutes at fast_hot in that
+sign-off run, about 7.4 s a clock, with 0.1 us steps and reltol 1e-4; with
+1 us steps a clock costs about 0.6 s, but the transient stops. At fast_hot the
+decimator counted 50 where the recorded streams hold 51 packets in the same
+window; the replay's 0.1 us step can put a packet edge in the same step as its
+clock edge.
+
+The offset, ripple, wake, step, power, trim and range benches stop with
+'timestep too small' a few hundred nanoseconds after a falling CLK edge, where
+the detectors decide, and give no figure yet (doc/failures.rst). In the offset
+run five mismatch samples reached their last clock and gave offsets from -0.2
+to 11.4 mV.
+
 ## Blocks
 
 | Cell | What it holds |
@@ -78,7 +120,7 @@ You need the machine's EDA tools: ngspice 45 with the IHP SG13G2 models under
 `$FLOW_HOME`, and `signoff`, the sign-off command that this project needs.
 Python 3.11 with numpy and pytest runs the measurement code.
 
-    make loop     # the macro in its loop at the typical corner: count, counted current and RE
+    make loop     # the macro in its loop at the typical corner (about 45 CPU minutes): count, counted current and RE
     make test     # unit tests, then the decimator's logic bench
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, which is
