@@ -4,7 +4,7 @@
 * local clock phases and clear complement
 xclrbp clrb clr vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit
 xclrbn clrb clr vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
-xclkbp clkb clk vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, balances 0.3u nmos (fo4_delay.csv)
+xclkbp clkb clk vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
 xclkbn clkb clk vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
 xclkip clki clkb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit
 xclkin clki clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
