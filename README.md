@@ -63,7 +63,8 @@ not met and why.
 One loop run of 7.2 ms (95 us of power-down and 355 clocks) took about 45
 minutes of CPU at the typical corner and 43 minutes at fast_hot in that
 sign-off run, about 7.4 s a clock, with 0.1 us steps and reltol 1e-4; with
-1 us steps a clock costs about 0.6 s, but the transient stops. At fast_hot the
+1 us steps a clock cost 0.6 to 0.9 s in hand runs of the same deck, but the
+transient stops. At fast_hot the
 decimator counted 50 where the recorded streams hold 51 packets in the same
 window; the replay's 0.1 us step can put a packet edge in the same step as its
 clock edge.
