@@ -30,7 +30,10 @@ strong reverse short-channel effect, so it leaks least at L = 0.13 um (10 pA/um
 against 124 pA/um at 0.5 um), while the PMOS leaks least when long (4 pA/um at
 0.5 um against 20 pA/um at 0.13 um). The logic unit became a 0.15/0.13 um NMOS
 and a 0.15/0.5 um PMOS, and the leakage fell to 81 pA from VDD and 62 pA from
-VDDL. Long NMOS keepers were tried and leaked 8 nA at fast_hot.
+VDDL. Long NMOS keepers were tried and leaked 8 nA at fast_hot. These
+figures come from benches/logic_check.spice, run by hand at each corner
+outside the sign-off; the whole macro's power-down current is the pdcurrent
+bench's (0.27 nA at typical).
 
 Flip-flop lost its state under trapezoidal integration
 ------------------------------------------------------
@@ -79,8 +82,9 @@ centre, or the input devices must grow to about 44 um2 each.
 Packet current under mismatch
 -----------------------------
 
-A 24-sample mismatch run of the output stage and bias at the typical corner
-gave 33.6 nA with a sigma of 19.7 nA on the source path, far beyond the trim
+A 24-sample mismatch run of the output stage and bias at the typical corner,
+made by hand with the output-stage bench outside the sign-off (no row or
+committed deck repeats it yet), gave 33.6 nA with a sigma of 19.7 nA on the source path, far beyond the trim
 span. The short-channel NMOS stacks of the turning mirror, the sink stage and
 the bias mirror carry most of it. A larger turning mirror lost its operating
 point on 3 of 16 codes at slow_cold and was reverted. This is open.
@@ -97,7 +101,10 @@ at reltol 1e-3. Looser current and charge tolerances make it stop earlier
 (97 us), and more Newton iterations a step (itl4 = 100) do not help. At the
 slow_cold corner the operating point itself fails. The loop bench runs with
 0.1 us steps and reltol 1e-4, the detector bench's own settings, at about
-five times the cost of a clock with 1 us steps. In the fixed-seed offset run
+7.4 s of CPU a clock. The ripple, offset, wake, step, power, trim and range
+benches still run with 0.5 us output steps, 1 us steps at most and reltol
+1e-3, and stop: at 7.4 s a clock their 48 offset samples and the trim and
+range searches alone would take several hours of CPU, beyond CI's time. In the fixed-seed offset run
 at the typical corner 2 of 16 samples reach the end. This is open, and it
 stands before most of the loop rows: the detectors' floating nodes and the
 bias's slow ready edge need either leakers that give every node a DC path or
