@@ -5,22 +5,26 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cupril.toml
 COSIM_DIR := build/cosim
 
-.PHONY: all test loop signoff sizing electrode cosim cosim-demo decimator-bench flow flow-bench clean \
+.PHONY: all requirements test loop signoff sizing electrode cosim cosim-demo decimator-bench flow flow-bench clean \
 	$(COSIM_DIR)/decimator_cosim.spice
 
 all: cosim
 
+# Pinned Python packages of the measurement code and its tests
+requirements:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # Unit tests of the measurement, ladder and bench code, then the logic bench
-test: cosim
+test: requirements cosim
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) benches/decimator_bench.py
 
 # Main job: the whole macro in its loop at the typical corner
-loop: cosim
+loop: requirements cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner typical
 
 # Whole sign-off of every configuration
-signoff: cosim
+signoff: requirements cosim
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -1,8 +1,14 @@
 * decimator replay of the loop's recorded clock, power-down and packet streams
 * The streams are recorded as fractions of VDDL, so the bridges switch at half the rail.
-afeed %v([clk pd dp dn]) recorded
-.model recorded filesource (file="replay.dat" amploffset=[0 0 0 0] amplscale=[1 1 1 1]
+* The packet streams are replayed 5 us late: a packet edge then lies between 5 us and
+* 10 us after its clock edge, never in the replay step that holds the edge itself,
+* and the next edge still samples it.
+aclock %v([clk pd]) recorded_clock
+.model recorded_clock filesource (file="replay_clock.dat" amploffset=[0 0] amplscale=[1 1]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
+apackets %v([dp dn]) recorded_packets
+.model recorded_packets filesource (file="replay_packets.dat" amploffset=[0 0] amplscale=[1 1]
++ timeoffset=5u timescale=1 timerelative=false amplstep=false)
 vm2 m2 0 0
 vm1 m1 0 0
 vm0 m0 0 0

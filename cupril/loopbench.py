@@ -129,6 +129,7 @@ def loop_figures(waves, logic_rail, window, decimated=None, threshold=None):
     return {
         "count": count,
         "stream_count": stream_count,
+        "count_difference": count - stream_count,
         "counted_na": counted * 1e9,
         "applied_na": applied * 1e9,
         "count_error_pct": measure.count_error_pct(counted, applied),
@@ -149,12 +150,10 @@ def ripple_figures(waves, logic_rail, last_clocks):
     clocks = Clocks(waves, logic_rail)
     start = clocks.edge(clocks.edges.size - last_clocks)
     stop = clocks.edge(clocks.edges.size)
-    inside = (waves.time >= start) & (waves.time <= stop)
-    re = waves.column("v(re)")[inside]
     source, sink = packet_streams(waves, clocks, logic_rail)
     source, sink = source[-last_clocks:], sink[-last_clocks:]
     return {
-        "re_ripple_mv": measure.rms_ripple(re) * 1e3,
+        "re_ripple_mv": measure.rms_ripple(waves.time, waves.column("v(re)"), start, stop) * 1e3,
         "source_share_pct": 100.0 * source.mean(),
         "sink_share_pct": 100.0 * sink.mean(),
     }
@@ -216,6 +215,27 @@ def pdcurrent_figures(waves, logic_rail, settle):
     return {"idd_na": (vdd + vddl) * 1e9, "vdd_na": vdd * 1e9, "vddl_na": vddl * 1e9}
 
 
+def active_clocks(waves, logic_rail):
+    """Rising CLK edges while PD is low, over the whole run."""
+    edges = rising_edges(waves.time, waves.column("v(clk)"), logic_rail / 2)
+    pd = measure.sample(waves.time, waves.column("v(pd)"), edges)
+    return int(np.count_nonzero(pd < logic_rail / 2))
+
+
+def cpu_per_clock(log_text, clocks):
+    """CPU seconds of one loop clock, from the first transient's rusage line."""
+    for line in log_text.splitlines():
+        if line.strip().startswith("Transient analysis time"):
+            try:
+                seconds = float(line.split("=")[1])
+            except (IndexError, ValueError):
+                raise measure.MeasureError(f"unreadable rusage line: {line.strip()}") from None
+            if not seconds > 0 or clocks < 1:
+                raise measure.MeasureError("rusage gave no time or the run no clock")
+            return seconds / clocks
+    raise measure.MeasureError("the log holds no 'Transient analysis time' line")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("mode", choices=["loop", "ripple", "wake", "step", "offset", "power", "pdcurrent"])
@@ -227,6 +247,7 @@ def main(argv=None):
     parser.add_argument("--last", type=int, default=48, help="clocks at the end taken as settled")
     parser.add_argument("--step-clock", type=int, default=32)
     parser.add_argument("--settle", type=float, default=200e-6, help="seconds skipped before PD current")
+    parser.add_argument("--log", help="ngspice log with the rusage lines (default: $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
 
     def setting(value, variable):
@@ -257,6 +278,11 @@ def main(argv=None):
         figures = power_figures(waves, rail, setting(args.supply, "SIGNOFF_VDD"), args.last)
     else:
         figures = pdcurrent_figures(waves, rail, args.settle)
+    if args.mode != "pdcurrent":
+        log = Path(args.log or os.path.join(os.path.dirname(data), "run.log"))
+        if not log.is_file():
+            raise measure.MeasureError(f"{log}: no ngspice log to take the CPU time from")
+        figures["cpu_per_clock_s"] = cpu_per_clock(log.read_text(), active_clocks(waves, rail))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

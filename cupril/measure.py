@@ -18,26 +18,39 @@ def _array(values, name):
     return array
 
 
-def rms_ripple(values):
-    """Root-mean-square deviation from the mean."""
-    array = _array(values, "ripple")
-    if array.size < 2:
-        raise MeasureError("ripple: needs at least two samples")
-    return float(np.sqrt(np.mean((array - array.mean()) ** 2)))
+def _window(times, values, start, stop, name):
+    """Breakpoints of a piecewise-linear waveform clipped to start..stop."""
+    times = _array(times, "times")
+    values = _array(values, "values")
+    if times.size != values.size or times.size < 2:
+        raise MeasureError(f"{name}: times and values differ in length")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"{name}: time does not rise")
+    if not (times[0] <= start < stop <= times[-1]):
+        raise MeasureError(f"{name}: window {start}..{stop} is outside {times[0]}..{times[-1]}")
+    inside = (times > start) & (times < stop)
+    grid = np.concatenate(([start], times[inside], [stop]))
+    return grid, np.interp(grid, times, values)
 
 
 def mean_between(times, values, start, stop):
     """Time average of a piecewise-linear waveform between start and stop."""
-    times = _array(times, "times")
-    values = _array(values, "values")
-    if times.size != values.size or times.size < 2:
-        raise MeasureError("mean: times and values differ in length")
-    if not (times[0] <= start < stop <= times[-1]):
-        raise MeasureError(f"mean: window {start}..{stop} is outside {times[0]}..{times[-1]}")
-    inside = (times > start) & (times < stop)
-    grid = np.concatenate(([start], times[inside], [stop]))
-    level = np.interp(grid, times, values)
+    grid, level = _window(times, values, start, stop, "mean")
     return float(np.trapezoid(level, grid) / (stop - start))
+
+
+def rms_ripple(times, values, start, stop):
+    """Root-mean-square deviation from the time average, weighted by time.
+
+    The simulator's points crowd around edges, so each segment of the
+    piecewise-linear waveform counts by its duration: the square of a
+    straight segment integrates to dt (a^2 + a b + b^2) / 3.
+    """
+    grid, level = _window(times, values, start, stop, "ripple")
+    deviation = level - np.trapezoid(level, grid) / (stop - start)
+    first, second = deviation[:-1], deviation[1:]
+    energy = np.sum(np.diff(grid) * (first ** 2 + first * second + second ** 2) / 3)
+    return float(np.sqrt(energy / (stop - start)))
 
 
 def sample(times, values, at):

@@ -193,3 +193,167 @@ their own with the kit's models.
      - minor
      - The ratio is set from transient runs of the detector bench.
      - detector bench
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole macro was measured and read against the
+specification. Each finding below is a failing case on that tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Entry
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The ripple figure was the plain mean of the simulator's points, which
+       crowd around the clock edges where RE kicks by about 15 mV. A 0.9 ms
+       typical loop run at +10 nA gave 3.91 mV against 0.89 mV as a
+       time-weighted rms over the same 39 clocks.
+     - serious
+     - Every mean and rms is taken over time: each straight segment of the
+       waveform counts by its duration.
+     - tests/test_measure.py, a sine sampled densely at its peaks gives
+       A/sqrt(2); ripple bench (re_ripple)
+   * - F2
+     - The output stage's gate lines did not hold their charge through
+       power-down at fast_hot. After 40 ms of PD the first packet was 98%
+       short on the source path and 95% on the sink path, and a sensor
+       sleeps for seconds.
+     - serious
+     - The lines stay tied to their diode devices and drain in power-down.
+       After release the bias and the stage refresh them with eight times
+       the current and eight times the diode, and the flip-flops are held
+       clear until ``ready``, so no packet fires on a moving line.
+     - wakepackets bench from the operating point in power-down
+       (wake_packets, every corner)
+   * - F3
+     - bias_startup measured settling against the run's own final current, so
+       a dead reference could pass. With the start-up injector's gate tied to
+       VDD the reference stayed at 2 pA.
+     - serious
+     - The reference current is bounded at every corner, and settling is
+       taken against a separate transient from the power-down state.
+     - startup bench (bias_startup, bias_reference); planted fault
+       dead_startup_injector
+   * - F4
+     - ``rshunt = 1e13`` turned the first Newton iteration of the operating
+       point into NaN, and slow_cold's operating point failed.
+     - serious
+     - No bench uses rshunt. Every node has a DC path through a kit device.
+     - every loop bench at slow_cold
+   * - F5
+     - With reltol 1e-3 and 1 us steps the typical loop transient stopped at
+       127.9 us, while the bias's ``ready`` ramped at 17 mV/us through a
+       minimum inverter and the line switches closed.
+     - serious
+     - ``ready`` comes through a Schmitt trigger with an edge of a few
+       nanoseconds, and no line switch is left to close.
+     - every loop bench, at every corner, with the shared options
+   * - F6
+     - A loop clock cost 6 to 7.4 s of CPU: 453 PSP devices (1.8 ms a Newton
+       iteration) and about 900 steps a clock, with chgtol a hundred times
+       tighter than the default.
+     - serious
+     - Single long devices replace the stacks of minimum devices, the trim
+       receivers are gone, and the shared options keep ngspice's default
+       tolerances with reltol 1e-3.
+     - every loop bench prints cpu_per_clock_s
+   * - F7
+     - The README's test command failed on a fresh machine (no pytest),
+       because only the CI script installed the Python packages.
+     - serious
+     - ``make test`` and ``make loop`` install the pinned requirements.
+     - CI from an empty HOME
+   * - F8
+     - The decimator replay counted 50 where the streams held 51 at fast_hot,
+       because a packet edge could share a 0.1 us step with its clock edge.
+     - moderate
+     - The replay feeds the packet streams 5 us late, so an edge never shares
+       a step with its clock edge, and the loop bench prints the decimator's
+       count against the streams' count.
+     - loop bench (decimator_replay, every corner)
+   * - F9
+     - In a 0.3 ms slow_cold run both DP and DN fired within the first clocks
+       after release.
+     - moderate
+     - The ripple bench prints n/M at +1 nA at every corner and holds it
+       under 1%.
+     - ripple bench (loop_chatter)
+
+Review of the changed plan
+--------------------------
+
+The output stage, the wake scheme, the trim and the way the benches start
+were changed after the first cut (doc/architecture.rst). A reviewer who was
+given only the specification, the first plan and the changed plan worked the
+cases below with operating points of the kit's models and hand figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Entry
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A bench that starts from an operating point in power-down has CE at
+       high impedance, so with no other path RE settles near WE (200 mV off)
+       or runs away with 1 nA of faradaic current, and the loop needs 88 to
+       490 clocks to recover.
+     - serious
+     - The bench electrode holds its solution node at the set point through
+       a bench switch until PD is released, so the double layers start in
+       equilibrium. The wake bench keeps 200 clocks of PD at 1 nA after a
+       settled run.
+     - every loop bench; wake bench (wake_settle)
+   * - G2
+     - Multiplying only the reference currents and the diodes by eight leaves
+       every line after the first mirror at 1/8 (sink) or 1/64 (source) of
+       its current density, 60 to 150 mV low, and the first packet after
+       ``ready`` 98% short.
+     - serious
+     - Every mirror on the way to a line is scaled by eight on both sides
+       during the refresh.
+     - wakepackets bench (wake_packets, every corner)
+   * - G3
+     - One wide finger does not scale with its width in this kit: a 33 um
+       PMOS finger at L = 16 um carries 0.37 of 33 one-micron fingers, and a
+       one-finger 1:20 NMOS mirror gives 117:1 to 172:1 over corners. The
+       trim steps would run from 3% to 14%.
+     - serious
+     - Every ratio is a count of identical unit fingers with the same finger
+       width on both sides.
+     - outstage bench (outstage_trim_step, every corner)
+   * - G4
+     - With (33 + code) / (48 - code) and a 1:20 mirror whose ratio moves by
+       11% over corners, code 0 at ff, res bcs, 37 C still gives 31.7 nA,
+       above the 30 nA target with no room for mismatch.
+     - serious
+     - The trim gain is (32 + code) / (47 - code) (span 2.16:1, steps at
+       most 5.4%), and the unit-finger mirrors keep their ratio over
+       corners.
+     - outstage bench at 37 C inside the trim command (gain_trimmed)
+   * - G5
+     - Off output-side NMOS trim switches whose source sits on a 40 to 60 mV
+       NMOS diode leak 8 to 47 pA each against a 36 pA unit at ff, and VDDL
+       on a large NMOS gate tunnels up to 300 pA.
+     - moderate
+     - Switch gates are of minimum area, and off switches are held with a
+       negative gate-source voltage.
+     - outstage bench (span and steps at fast_hot; ce_leak_pa)
+   * - G6
+     - Long NMOS devices conduct at a gate voltage of zero, so drained NMOS
+       lines do not turn their mirrors off. Both output chains in power-down
+       draw 0.81 nA at typical and 6.9 nA at fast_hot, and pull 1.5 nA out
+       of CE.
+     - moderate
+     - Every branch with an NMOS mirror or reference sink has a power-down
+       switch at its VDD end, and the 1:20 NMOS output a source switch.
+     - pdcurrent bench (pd_current); startup bench (pd_current_na)

@@ -49,11 +49,16 @@ def test_ripple_counts_shares(tmp_path):
     assert figures["re_ripple_mv"] == pytest.approx(1 / np.sqrt(2), rel=0.05)
 
 
-def replay(tmp_path, path):
+def replay(tmp_path, path, count=None):
     """The decimator's outputs as fractions of the rail, as the loop deck writes them."""
     waves = loopbench.Waveforms(path)
     names = ["time", "v(clk)", "v(valid)"] + [f"v(c{k})" for k in range(14)]
     rows = np.column_stack([waves.column(name) / (1 if name == "time" else RAIL) for name in names])
+    if count is not None:
+        valid = waves.column("v(valid)") > RAIL / 2
+        after = np.cumsum(valid) > 0
+        for k in range(14):
+            rows[:, 3 + k] = np.where(after, (count >> k) & 1, 0)
     target = tmp_path / "decimator.dat"
     with target.open("w") as handle:
         handle.write(" ".join(names) + "\n")
@@ -75,6 +80,31 @@ def test_main_needs_the_replay_for_the_loop(tmp_path):
 
 def test_main_prints_figures(tmp_path, capsys):
     path, _ = synthetic(tmp_path)
+    (tmp_path / "run.log").write_text("Total iterations = 10\nTransient analysis time = 36.1\n")
     assert loopbench.main(["loop", "--data", str(path), "--logic-rail", "1.2", "--decimator", str(replay(tmp_path, path))]) == 0
     out = capsys.readouterr().out
-    assert "count = 85" in out and "count_error_pct = " in out
+    assert "count = 85" in out and "count_error_pct = " in out and "count_difference = 0" in out
+    # 361 clock edges follow the release in the synthetic run
+    assert "cpu_per_clock_s = 0.1\n" in out
+
+
+def test_main_fails_without_the_log(tmp_path):
+    path, _ = synthetic(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        loopbench.main(["loop", "--data", str(path), "--logic-rail", "1.2", "--decimator", str(replay(tmp_path, path))])
+
+
+def test_cpu_per_clock():
+    assert loopbench.cpu_per_clock("x\nTransient analysis time = 50.0\nTransient analysis time = 9\n", 100) == 0.5
+    for bad in ["", "Transient analysis time = fast\n", "Transient analysis time = 0\n"]:
+        with pytest.raises(measure.MeasureError):
+            loopbench.cpu_per_clock(bad, 100)
+    with pytest.raises(measure.MeasureError):
+        loopbench.cpu_per_clock("Transient analysis time = 5\n", 0)
+
+
+def test_count_difference_shows_a_lost_packet(tmp_path):
+    path, count = synthetic(tmp_path)
+    decimated = loopbench.Waveforms(replay(tmp_path, path, count - 1))
+    figures = loopbench.loop_figures(loopbench.Waveforms(path), RAIL, 256, decimated, 0.5)
+    assert figures["count"] == count - 1 and figures["count_difference"] == -1

@@ -5,15 +5,44 @@ from cupril import measure
 
 
 def test_rms_of_a_sine_and_a_square():
-    t = np.linspace(0, 1, 10001)[:-1]
-    assert measure.rms_ripple(0.3 + 2e-3 * np.sin(2 * np.pi * 5 * t)) == pytest.approx(2e-3 / np.sqrt(2), rel=1e-3)
-    assert measure.rms_ripple([1, -1, 1, -1]) == pytest.approx(1.0)
+    t = np.linspace(0, 1, 10001)
+    sine = 0.3 + 2e-3 * np.sin(2 * np.pi * 5 * t)
+    assert measure.rms_ripple(t, sine, 0, 1) == pytest.approx(2e-3 / np.sqrt(2), rel=1e-3)
+    square_t = np.array([0, 1, 1 + 1e-9, 2, 2 + 1e-9, 3])
+    square = np.array([1, 1, -1, -1, 1, 1])
+    assert measure.rms_ripple(square_t, square, 0, 3) == pytest.approx(np.sqrt(1 - (1 / 3) ** 2), rel=1e-6)
 
 
-@pytest.mark.parametrize("bad", [[], [1.0], [1.0, float("nan")], [[1, 2], [3, 4]]])
-def test_rms_refuses_bad_input(bad):
+def test_rms_weights_by_time_not_by_points():
+    # A sine sampled densely around its peaks and sparsely between them: the
+    # plain mean of the squared points would give nearly the amplitude.
+    coarse = np.linspace(0, 1, 401)
+    peaks = np.concatenate([0.25 + k * 0.5 + np.linspace(-0.01, 0.01, 4001) for k in range(2)])
+    t = np.unique(np.concatenate([coarse, peaks]))
+    v = 5e-3 * np.sin(2 * np.pi * t)
+    assert np.sqrt(np.mean(v ** 2)) > 4.5e-3
+    assert measure.rms_ripple(t, v, 0, 1) == pytest.approx(5e-3 / np.sqrt(2), rel=2e-3)
+
+
+def test_rms_of_a_ramp_over_a_window():
+    t = np.array([0.0, 4.0])
+    v = np.array([0.0, 4.0])
+    # the window 1..3 of a unit ramp deviates uniformly by +-1: rms 1/sqrt(3)
+    assert measure.rms_ripple(t, v, 1.0, 3.0) == pytest.approx(1 / np.sqrt(3), rel=1e-9)
+
+
+@pytest.mark.parametrize("times, values, start, stop", [
+    ([], [], 0, 1),
+    ([0.0], [1.0], 0, 1),
+    ([0.0, 1.0], [1.0, float("nan")], 0, 1),
+    ([0.0, 1.0, 2.0], [1.0, 2.0], 0, 1),
+    ([0.0, 1.0, 0.5], [1.0, 2.0, 3.0], 0, 0.5),
+    ([0.0, 1.0], [1.0, 2.0], 0.5, 1.5),
+    ([0.0, 1.0], [1.0, 2.0], 0.8, 0.2),
+])
+def test_rms_refuses_bad_input(times, values, start, stop):
     with pytest.raises(measure.MeasureError):
-        measure.rms_ripple(bad)
+        measure.rms_ripple(times, values, start, stop)
 
 
 def test_mean_between_a_ramp():

@@ -1,0 +1,103 @@
+Architecture
+============
+
+Cupril holds RE at VREF with one-clock charge packets into CE, and the packet
+count is the output. Two floating-inverter sign detectors decide on every
+clock, two flip-flops register the decisions, and the output stage fires a
+source packet (I_P) or a sink packet (I_N) for exactly one clock. This page
+describes the macro as it is built. Where it departs from the first plan, the
+departure and its reason are given with it.
+
+Output stage
+------------
+
+Each path (source and sink) is a chain of three current mirrors fed by one
+reference branch of the bias.
+
+1. A PMOS ratio-trim stage. Its diode side holds 32 base units and binary
+   branches of 1, 2, 4 and 8 units, and a set trim bit removes that branch.
+   Its output side holds 32 base units and the same branches, and a set bit
+   adds the branch. The stage's gain is (32 + code) / (47 - code), so every
+   code step changes the packet current by 5.2% to 5.4% of itself, and the
+   span from code 0 to code 15 is 2.16:1 (0.68 to 1.47 of the value between
+   codes 7 and 8).
+2. A 1:20 mirror to the packet current (NMOS for the sink path; for the source
+   path, an NMOS 1:1 turning mirror followed by a PMOS 1:20 mirror).
+3. A cascode between the 1:20 mirror's output device and CE. A packet is
+   switched by the cascode gate (to VSS for the NMOS cascode, to VDD for the
+   PMOS one), so no switch sits in series with CE.
+
+Every mirror is built from identical unit fingers of one long device sized
+for matching (no stacks of minimum devices stand in for long ones), so a
+packet's sigma over mean under mismatch stays within the margin that the
+trim span leaves. Every ratio (trim weights, the 1:20 mirrors, the refresh
+copies) is a count of such fingers with the same finger width on both sides,
+because one wide finger does not scale with its width in this kit: a single
+33 um PMOS finger at L = 16 um carries 0.37 of 33 one-micron fingers. A binary
+trim branch is one device of 1, 2, 4 or 8 fingers, switched by a series
+device in its drain. The switch
+gates are driven directly by the TRIM pins at VDDL levels: an NMOS switch on
+the output side (on while the bit is set) and a PMOS switch on the diode side
+(off while the bit is set). The trim receivers of the first plan are gone.
+
+Gate lines and wake
+-------------------
+
+The gate line of each 1:20 mirror carries a MIM capacitor against the kick of
+the cascode switching, and the cascode bias lines carry one against the
+cascode gate charge. These lines stay tied to their diode devices at all
+times. In power-down the bias stops, so the lines drain over a long sleep. A
+line cannot hold its charge through seconds of power-down at 60 C on the fast
+corner, because switch and junction leakage drain it within milliseconds.
+
+After PD is released the lines are refreshed before any packet fires. Until
+the bias raises ``ready``, it multiplies the reference and cascode bias
+currents by eight, and the stage scales every mirror on the way to a line by
+eight on both sides: seven extra copies of each diode and of each output that
+feeds the next diode, the trim stage's copies behind the same trim bits. Every
+line then sits at its normal current density, settles to its normal voltage
+with an eighth of its normal time constant, and is within 0.5% of its settled
+current when ``ready`` rises, at every corner. ``ready`` ends the refresh. Until
+``ready`` the decision flip-flops are held clear, so the stage stays in high
+impedance and no packet fires on a line that is still moving. ``ready`` comes
+from a capacitor charged by a copy of the bias current, so its delay tracks
+the lines' settling over corners, through a Schmitt trigger that gives it an
+edge of a few nanoseconds. It is low in power-down.
+
+Long NMOS devices in this kit conduct at a gate voltage of zero (a 2/32 um
+device carries 97 pA at typical and 735 pA at fast_hot), so a drained NMOS
+line does not turn its mirror off. Every branch that holds an NMOS mirror or
+a reference sink has a power-down switch at its VDD end, and the 1:20 NMOS
+output a source switch, so that power-down current stays within its budget
+and CE is held.
+
+The first plan held the lines through power-down behind hold switches and
+reconnected them at ``ready``. That failed at fast_hot, where the first packet
+after 40 ms of power-down was 98% short.
+
+Bias
+----
+
+The weak-inversion beta multiplier on rhigh keeps its 1:8 PMOS pair and its
+start-up injector, which power-down gates off. All its mirrors are single
+long devices. PD pulls the multiplier's gates to the rails and discharges
+the ``ready`` capacitor. A real power-up (VDD ramped from 0 V with PD low, no
+initial conditions) reaches the running state at every corner.
+
+Logic
+-----
+
+The flip-flops' clear is ``ready`` inverted, so power-down (which holds
+``ready`` low) and the refresh after it both leave the stage in high
+impedance. The CLK and PD receivers, the clock gating in power-down and the
+packet decode are as planned.
+
+Simulation
+----------
+
+Every loop deck and the trim command share one set of simulator options
+(``benches/options.spice``). No bench uses ``rshunt`` or holds a node with an
+initial condition. A loop bench starts from an operating point in power-down,
+which is the state after a sleep of any length, and releases PD after 10 us.
+Each loop bench prints the CPU seconds of one loop clock from ngspice's
+rusage.
