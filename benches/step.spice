@@ -1,14 +1,15 @@
 * step bench: RE after a 20 mV set-point step at +1 nA
 
 .param i_f=1n code_p=9 code_n=9
-.param pd_release=10u pd_enter=1 pd_wake=2 vref_time=1.21m vref_step=20m
+.param pd_release=95u pd_enter=1 pd_wake=2 vref_time=735u vref_step=20m
 .param ramp_start=0 ramp_rate=0 ramp_time=0 hold_level=0.3
 .include benches/drivers.spice
-.include benches/options.spice
 
+.options method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-14 rshunt=1e13
 .control
 save v(clk) v(pd) v(re) v(refpin)
-tran 0.5u 3.13m 0 1u
+optran 1 1 1 1u 5m 0
+tran 0.5u 2.7m 0 1u
 rusage trantime traniter tranpoints
 set wr_singlescale
 set wr_vecnames

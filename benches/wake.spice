@@ -1,14 +1,15 @@
 * wake bench: RE after 200 clocks of power-down at +1 nA
 
 .param i_f=1n code_p=9 code_n=9
-.param pd_release=10u pd_enter=2.01m pd_wake=6.01m vref_time=1 vref_step=0
+.param pd_release=95u pd_enter=1.375m pd_wake=5.375m vref_time=1 vref_step=0
 .param ramp_start=0 ramp_rate=0 ramp_time=0 hold_level=0.3
 .include benches/drivers.spice
-.include benches/options.spice
 
+.options method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-14 rshunt=1e13
 .control
 save v(clk) v(pd) v(re) v(refpin) v(dp) v(dn)
-tran 0.5u 9.01m 0 1u
+optran 1 1 1 1u 5m 0
+tran 0.5u 9.9m 0 1u
 rusage trantime traniter tranpoints
 set wr_singlescale
 set wr_vecnames

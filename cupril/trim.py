@@ -29,7 +29,7 @@ VERIFICATION_CURRENT = 10e-9
 SETTLE_CLOCKS = 48
 COUNT_CLOCKS = 256
 PERIOD = 20e-6
-RELEASE = 10e-6
+RELEASE = 95e-6
 
 
 class TrimError(RuntimeError):
@@ -111,11 +111,11 @@ class TransistorBackend:
 .param pd_release={RELEASE:g} pd_enter=1 pd_wake=2 vref_time=1 vref_step=0
 .param ramp_start={ramp[0]:g} ramp_rate={ramp[1]:g} ramp_time={ramp[2]:g} hold_level=0.3
 .include benches/drivers.spice
-.include benches/options.spice
+.options method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-14 rshunt=1e13
 .control
 save v(clk) v(pd) v(re) v(refpin) i(vwe) v(dp) v(dn)
+optran 1 1 1 1u 5m 0
 tran 0.5u {stop:g} 0 1u
-rusage trantime traniter tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat v(clk) v(pd) v(re) v(refpin) i(vwe) v(dp) v(dn)
@@ -215,7 +215,7 @@ def largest_current(waves, logic_rail, ramp_start, rate, limit):
     return float(abs(current[beyond[0] - 1])), False
 
 
-def range_bench(backend, temperature, limit=20e-3, top=25e-9, clocks=150):
+def range_bench(backend, temperature, limit=20e-3, top=30e-9, clocks=300):
     code_p, code_n, _, _ = find_codes(backend)
     start = RELEASE + SETTLE_CLOCKS * PERIOD
     rate = (top - CALIBRATION_CURRENT) / (clocks * PERIOD)

@@ -5,8 +5,11 @@ Cupril holds RE at VREF with one-clock charge packets into CE, and the packet
 count is the output. Two floating-inverter sign detectors decide on every
 clock, two flip-flops register the decisions, and the output stage fires a
 source packet (I_P) or a sink packet (I_N) for exactly one clock. This page
-describes the macro as it is built. Where it departs from the first plan, the
-departure and its reason are given with it.
+describes the changed plan for the output stage, the bias, the wake after
+power-down and the benches, as reviewed (doc/design_review.rst). The cells in
+cells/ are still the first cut, whose failures are listed in doc/failures.rst.
+Where the plan departs from the first cut, the departure and its reason are
+given with it.
 
 Output stage
 ------------
@@ -95,9 +98,9 @@ packet decode are as planned.
 Simulation
 ----------
 
-Every loop deck and the trim command share one set of simulator options
-(``benches/options.spice``). No bench uses ``rshunt`` or holds a node with an
-initial condition. A loop bench starts from an operating point in power-down,
-which is the state after a sleep of any length, and releases PD after 10 us.
-Each loop bench prints the CPU seconds of one loop clock from ngspice's
-rusage.
+Every loop deck and the trim command are to share one set of simulator
+options in one include. No bench is to use ``rshunt`` or hold a node with an
+initial condition. A loop bench is to start from an operating point in
+power-down, which is the state after a sleep of any length, with the bench
+electrode's solution held at the set point until PD is released. Each loop
+bench prints the CPU seconds of one loop clock from ngspice's rusage.

@@ -225,43 +225,46 @@ specification. Each finding below is a failing case on that tree.
        short on the source path and 95% on the sink path, and a sensor
        sleeps for seconds.
      - serious
-     - The lines stay tied to their diode devices and drain in power-down.
-       After release the bias and the stage refresh them with eight times
-       the current and eight times the diode, and the flip-flops are held
-       clear until ``ready``, so no packet fires on a moving line.
-     - wakepackets bench from the operating point in power-down
-       (wake_packets, every corner)
+     - Planned in doc/architecture.rst and not yet in the cells: the lines
+       stay tied to their diode devices and drain in power-down, every mirror
+       on the way to a line is scaled by eight until ``ready``, and the
+       flip-flops are held clear until ``ready``.
+     - open; a bench of the first 10 packets after release from the
+       power-down operating point comes with the changed stage
    * - F3
      - bias_startup measured settling against the run's own final current, so
        a dead reference could pass. With the start-up injector's gate tied to
        VDD the reference stayed at 2 pA.
      - serious
-     - The reference current is bounded at every corner, and settling is
-       taken against a separate transient from the power-down state.
-     - startup bench (bias_startup, bias_reference); planted fault
-       dead_startup_injector
+     - Planned with the changed bias: the reference current bounded at every
+       corner, settling taken against a separate transient, and the dead
+       injector kept as a planted fault.
+     - open
    * - F4
      - ``rshunt = 1e13`` turned the first Newton iteration of the operating
        point into NaN, and slow_cold's operating point failed.
      - serious
-     - No bench uses rshunt. Every node has a DC path through a kit device.
-     - every loop bench at slow_cold
+     - Planned: no bench uses rshunt and every node has a DC path through a
+       kit device. With the changed packet path and no rshunt the operating
+       point converges at every corner, but the first cut's detectors still
+       stop the transient (doc/failures.rst).
+     - open
    * - F5
      - With reltol 1e-3 and 1 us steps the typical loop transient stopped at
        127.9 us, while the bias's ``ready`` ramped at 17 mV/us through a
        minimum inverter and the line switches closed.
      - serious
-     - ``ready`` comes through a Schmitt trigger with an edge of a few
-       nanoseconds, and no line switch is left to close.
-     - every loop bench, at every corner, with the shared options
+     - Planned: ``ready`` through a Schmitt trigger, and no line switch left
+       to close.
+     - open
    * - F6
      - A loop clock cost 6 to 7.4 s of CPU: 453 PSP devices (1.8 ms a Newton
        iteration) and about 900 steps a clock, with chgtol a hundred times
        tighter than the default.
      - serious
-     - Single long devices replace the stacks of minimum devices, the trim
-       receivers are gone, and the shared options keep ngspice's default
-       tolerances with reltol 1e-3.
+     - Planned: unit-finger long devices in place of the stacks of minimum
+       devices and no trim receivers. A trial of the changed packet path with
+       the first cut's detectors ran at 0.47 s of CPU a clock at reltol 1e-3.
      - every loop bench prints cpu_per_clock_s
    * - F7
      - The README's test command failed on a fresh machine (no pytest),
@@ -281,15 +284,15 @@ specification. Each finding below is a failing case on that tree.
      - In a 0.3 ms slow_cold run both DP and DN fired within the first clocks
        after release.
      - moderate
-     - The ripple bench prints n/M at +1 nA at every corner and holds it
-       under 1%.
-     - ripple bench (loop_chatter)
+     - The ripple bench prints n/M at +1 nA at every corner, and a row holds
+       it under 1%.
+     - ripple bench (loop_chatter, open while the ripple transient stops)
 
 Review of the changed plan
 --------------------------
 
-The output stage, the wake scheme, the trim and the way the benches start
-were changed after the first cut (doc/architecture.rst). A reviewer who was
+A change of the output stage, the wake scheme, the trim and the way the
+benches start was planned after the first cut (doc/architecture.rst). A reviewer who was
 given only the specification, the first plan and the changed plan worked the
 cases below with operating points of the kit's models and hand figures.
 
@@ -312,7 +315,7 @@ cases below with operating points of the kit's models and hand figures.
        a bench switch until PD is released, so the double layers start in
        equilibrium. The wake bench keeps 200 clocks of PD at 1 nA after a
        settled run.
-     - every loop bench; wake bench (wake_settle)
+     - planned loop benches; wake bench (wake_settle)
    * - G2
      - Multiplying only the reference currents and the diodes by eight leaves
        every line after the first mirror at 1/8 (sink) or 1/64 (source) of
@@ -321,7 +324,8 @@ cases below with operating points of the kit's models and hand figures.
      - serious
      - Every mirror on the way to a line is scaled by eight on both sides
        during the refresh.
-     - wakepackets bench (wake_packets, every corner)
+     - open; a bench of the first packets after release comes with the
+       changed stage
    * - G3
      - One wide finger does not scale with its width in this kit: a 33 um
        PMOS finger at L = 16 um carries 0.37 of 33 one-micron fingers, and a
@@ -330,7 +334,8 @@ cases below with operating points of the kit's models and hand figures.
      - serious
      - Every ratio is a count of identical unit fingers with the same finger
        width on both sides.
-     - outstage bench (outstage_trim_step, every corner)
+     - outstage bench (outstage_trim_step, every corner) once the stage is
+       changed
    * - G4
      - With (33 + code) / (48 - code) and a 1:20 mirror whose ratio moves by
        11% over corners, code 0 at ff, res bcs, 37 C still gives 31.7 nA,
@@ -339,7 +344,8 @@ cases below with operating points of the kit's models and hand figures.
      - The trim gain is (32 + code) / (47 - code) (span 2.16:1, steps at
        most 5.4%), and the unit-finger mirrors keep their ratio over
        corners.
-     - outstage bench at 37 C inside the trim command (gain_trimmed)
+     - outstage bench at 37 C inside the trim command (gain_trimmed), once
+       the stage is changed
    * - G5
      - Off output-side NMOS trim switches whose source sits on a 40 to 60 mV
        NMOS diode leak 8 to 47 pA each against a 36 pA unit at ff, and VDDL
@@ -347,7 +353,8 @@ cases below with operating points of the kit's models and hand figures.
      - moderate
      - Switch gates are of minimum area, and off switches are held with a
        negative gate-source voltage.
-     - outstage bench (span and steps at fast_hot; ce_leak_pa)
+     - outstage bench (span and steps at fast_hot; ce_leak_pa), once the
+       stage is changed
    * - G6
      - Long NMOS devices conduct at a gate voltage of zero, so drained NMOS
        lines do not turn their mirrors off. Both output chains in power-down
@@ -356,4 +363,4 @@ cases below with operating points of the kit's models and hand figures.
      - moderate
      - Every branch with an NMOS mirror or reference sink has a power-down
        switch at its VDD end, and the 1:20 NMOS output a source switch.
-     - pdcurrent bench (pd_current); startup bench (pd_current_na)
+     - pdcurrent bench (pd_current) once the stage is changed

@@ -117,5 +117,40 @@ At fast_hot the decimator counted 50 packets where the recorded DP and DN
 streams hold 51 in the same window (the typical run agreed at 85). The replay
 runs with 0.1 us steps, and at fast_hot a packet edge follows its clock edge
 by a few nanoseconds, so both can fall in one step and the decimator samples
-the new level. This is open: the replay needs steps well under the macro's
-20 ns launch delay around each clock edge.
+the new level. The replay now feeds the packet streams 5 us late, so an edge
+lies 5 to 10 us after its clock edge and is sampled by the next one.
+tests/test_replay.py runs the replay on a synthetic run whose packet edges
+coincide with their clock edges and counts every packet. The loop bench
+prints the decimator's count against the streams' count (row
+decimator_replay).
+
+Ripple taken over the simulator's points
+----------------------------------------
+
+The ripple figure was the plain rms of the simulator's points, which crowd
+around the clock edges where RE kicks by about 15 mV. A 0.9 ms typical loop
+run at +10 nA gave 3.91 mV against 0.89 mV as a time-weighted rms over the
+same 39 clocks. Every mean and rms is now taken over time, each straight
+segment counting by its duration.
+
+Changed packet path with the first cut's detectors
+--------------------------------------------------
+
+A trial of the changed output stage and bias (doc/architecture.rst), with the
+trim receivers removed and the first cut's detectors, ran the loop from the
+power-down operating point with reltol 1e-3, default tolerances and no
+rshunt. Runs of 1.2 ms by hand (release at 10 us, +10 nA) gave an operating
+point at every corner and 0.47 s of CPU a clock at typical, where the loop
+fired a source packet on about one clock in three. The transient still
+stopped with 'timestep too small' during a detector decision: at 70 us at
+fast_hot, 590 us at slow_cold, and at 450 us in the full typical run under
+the sign-off header. At the last accepted points the sink detector's latch
+was regenerating while its hold latch flipped. Tighter tolerances
+(reltol 1e-4, chgtol 1e-16), shorter steps (0.2 us) and maximum order 2 only
+moved the stop, and vntol = 1e-5 or abstol = 1e-14 let some corners finish
+and not others. The fault is in the detectors, whose floating latch nodes
+need DC paths and a restructured latch, so the changed stage waits for them
+and the first cut stays in cells/. Its trial figures at typical: packet
+currents 30.0 nA and 28.2 nA at code 9, largest step 5.55%, start-up settling
+241 us, and the first sink packet after a drained power-down 82% short, so
+the changed stage is not finished either.

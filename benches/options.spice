@@ -1,2 +1,0 @@
-* Simulator settings shared by the loop decks and the trim command
-.options method=gear reltol=1e-3

@@ -64,10 +64,12 @@ One loop run of 7.2 ms (95 us of power-down and 355 clocks) took about 45
 minutes of CPU at the typical corner and 43 minutes at fast_hot in that
 sign-off run, about 7.4 s a clock, with 0.1 us steps and reltol 1e-4; with
 1 us steps a clock cost 0.6 to 0.9 s in hand runs of the same deck, but the
-transient stops. At fast_hot the
-decimator counted 50 where the recorded streams hold 51 packets in the same
-window; the replay's 0.1 us step can put a packet edge in the same step as its
-clock edge.
+transient stops. The decimator replay
+feeds the packet streams 5 us after their recorded edges, so that a packet
+edge never shares a replay step with its clock edge; the row
+decimator_replay compares the decimator's count with the streams' count at
+every corner. Each loop bench prints cpu_per_clock_s, the transient's CPU
+time from ngspice's rusage over the clocks run with PD low.
 
 The offset, ripple, wake, step, power, trim and range benches stop with
 'timestep too small' a few hundred nanoseconds after a falling CLK edge, where
@@ -119,7 +121,8 @@ Trim each code at 37 C with `cupril/trim.py`, which calibrates the loop at
 You need the machine's EDA tools: ngspice 45 with the IHP SG13G2 models under
 `$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with the stock flow scripts in
 `$FLOW_HOME`, and `signoff`, the sign-off command that this project needs.
-Python 3.11 with numpy and pytest runs the measurement code.
+Python 3.11 runs the measurement code; `make test` and `make loop` install
+its pinned packages from `requirements.txt`.
 
     make loop     # the macro in its loop at the typical corner (about 45 CPU minutes): count, counted current and RE
     make test     # unit tests, then the decimator's logic bench
