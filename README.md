@@ -43,7 +43,9 @@ not met and why.
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
 | function_typical, decimator count against the WE current at +10 nA, code 9 | within 10% | -0.65% (85 packets, 9.96 nA against 10.03 nA) | | | met |
-| function_corners, counted over applied current | 0.5 to 2.0 | 0.993 | operating point fails | 0.573 | open |
+| function_corners, counted over applied current | 0.5 to 2.0 | 0.993 | operating point fails | 0.584 | open |
+| decimator_replay, decimator count less the streams' count | 0 | 0 (85 and 85) | operating point fails | 0 (51 and 51) | open |
+| CPU of one loop clock (printed) | | 7.37 s | | 6.99 s | |
 | RE offset in the loop run (mean over the window) | | 1.5 mV | | 9.8 mV | printed |
 | power-down current | 1 nA | 0.27 nA | | 8.0 nA (stretch) | met at typical |
 | bias start-up after a supply ramp and PD release | 200 us | 41 us | 109 us | 14 us | met |
