@@ -140,7 +140,8 @@ Changed packet path with the first cut's detectors
 A trial of the changed output stage and bias (doc/architecture.rst), with the
 trim receivers removed and the first cut's detectors, ran the loop from the
 power-down operating point with reltol 1e-3, default tolerances and no
-rshunt. Runs of 1.2 ms by hand (release at 10 us, +10 nA) gave an operating
+rshunt. The trial cells and decks are not in this tree. Runs of 1.2 ms by
+hand (release at 10 us, +10 nA) gave an operating
 point at every corner and 0.47 s of CPU a clock at typical, where the loop
 fired a source packet on about one clock in three. The transient still
 stopped with 'timestep too small' during a detector decision: at 70 us at
@@ -155,3 +156,70 @@ and the first cut stays in cells/. Its trial figures at typical: packet
 currents 30.0 nA and 28.2 nA at code 9, largest step 5.55%, start-up settling
 241 us, and the first sink packet after a drained power-down 82% short, so
 the changed stage is not finished either.
+
+Rows still open
+---------------
+
+Every specification row in signoff/pending is listed here with its best
+figure and the attempts behind it. Figures come from the clean-clone CI run
+of commit a2a2ecb (the first cut's cells, schematic) unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 48
+
+   * - Row
+     - Best figure
+     - Attempts
+   * - function_corners
+     - 0.993 at typical, 0.584 at fast_hot; slow_cold has no operating
+       point
+     - Convergence attempts 1 to 3 below.
+   * - re_offset
+     - 5 of 48 mismatch samples reach their last clock: -0.2 to 3.8 mV at
+       typical, 2.7 to 11.4 mV at fast_hot, none at slow_cold
+     - Convergence attempts 1 to 3 below. No drawn core exists, so no
+       extracted figure.
+   * - re_ripple, wake_settle, loop_stability, loop_chatter
+     - none: the transients stop at 96 us (slow_cold), 105 us (fast_hot)
+       and 128 us (typical), before the rows' clocks
+     - Convergence attempts 1 to 3 below.
+   * - power_active
+     - none: the transient stops at 128 us at typical
+     - Convergence attempts 1 to 3 below.
+   * - range_source, range_sink, gain_trimmed
+     - none: the calibration loop runs stop between 106 us and 620 us, so
+       no code is searched
+     - Convergence attempts 1 to 3 below.
+   * - decimator_replay
+     - 0 at typical (85 of 85) and fast_hot (51 of 51); slow_cold has no
+       operating point
+     - The replay fix is in place (see Decimator replay one packet short at
+       fast_hot); the slow_cold count waits on the convergence fix.
+   * - detector_band_mismatch
+     - 0.125 mV in sample 9 at typical; 7 of 16 samples under 1.8 mV
+     - One design measured (ratioed inverters with 32 um2 NMOS and 8 um2
+       PMOS inputs). The sizing that the band needs is in the design review
+       (entry D1); no second design has been measured yet.
+   * - noise, model_agreement
+     - none: the real-number model is not written
+     - none
+
+The convergence attempts, all at the whole macro:
+
+1. The first cut with 0.5 us output steps, 1 us at most, reltol 1e-3 and
+   rshunt = 1e13 stops a few hundred nanoseconds after a falling CLK edge
+   (see Loop transients stop at a detector decision). Looser current and
+   charge tolerances stopped it earlier, and itl4 = 100 did not help.
+2. The first cut with 0.1 us steps, reltol 1e-4 and chgtol 1e-16 finishes
+   the loop bench at typical and fast_hot, at 7.37 s and 6.99 s of CPU a
+   clock, too slow for the other loop benches within CI's time. Its
+   operating point fails at slow_cold.
+3. A changed output stage and bias with no rshunt and no held node, started
+   from the power-down operating point, converge at every corner but still
+   stop during a detector decision, whatever the tolerances and steps (see
+   Changed packet path with the first cut's detectors).
+
+The common cause is the detectors' latch, whose floating nodes regenerate
+with no DC path. The rows stay open until the detectors are restructured.

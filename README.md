@@ -35,8 +35,9 @@ integrates the packets against the faradaic current.
 ## Results
 
 Every figure below comes from the schematic (SPICE netlists with estimated
-wire loads; no block is drawn yet), from one `signoff run signoff/cupril.toml`
-of this tree on 2026-12-23. No figure comes from an extracted layout or from
+wire loads; no block is drawn yet), from the `signoff run signoff/cupril.toml`
+inside a clean-clone `.ci/run` of commit a2a2ecb on 2026-12-23, whose cells
+and benches are those of this tree. No figure comes from an extracted layout or from
 the model, which is not written yet. `signoff/pending` lists every row that is
 not met and why.
 
