@@ -20,8 +20,8 @@ reference branch of the bias.
 1. A PMOS ratio-trim stage. Its diode side holds 32 base units and binary
    branches of 1, 2, 4 and 8 units, and a set trim bit removes that branch.
    Its output side holds 32 base units and the same branches, and a set bit
-   adds the branch. The stage's gain is (32 + code) / (47 - code), so every
-   code step changes the packet current by 5.2% to 5.4% of itself, and the
+   adds the branch. The stage's gain is (32 + code) / (47 - code), so by
+   that formula every code step changes the packet current by 5.2% to 5.4% of itself, and the
    span from code 0 to code 15 is 2.16:1 (0.68 to 1.47 of the value between
    codes 7 and 8).
 2. A 1:20 mirror to the packet current (NMOS for the sink path; for the source
@@ -36,7 +36,8 @@ packet's sigma over mean under mismatch stays within the margin that the
 trim span leaves. Every ratio (trim weights, the 1:20 mirrors, the refresh
 copies) is a count of such fingers with the same finger width on both sides,
 because one wide finger does not scale with its width in this kit: a single
-33 um PMOS finger at L = 16 um carries 0.37 of 33 one-micron fingers. A binary
+33 um PMOS finger at L = 16 um carries 0.37 of 33 one-micron fingers (an
+operating point at typical and 37 C, review entry G3). A binary
 trim branch is one device of 1, 2, 4 or 8 fingers, switched by a series
 device in its drain. The switch
 gates are driven directly by the TRIM pins at VDDL levels: an NMOS switch on
@@ -68,7 +69,8 @@ the lines' settling over corners, through a Schmitt trigger that gives it an
 edge of a few nanoseconds. It is low in power-down.
 
 Long NMOS devices in this kit conduct at a gate voltage of zero (a 2/32 um
-device carries 97 pA at typical and 735 pA at fast_hot), so a drained NMOS
+device carries 97 pA at typical and 735 pA at fast_hot in operating points
+of review entry G6), so a drained NMOS
 line does not turn its mirror off. Every branch that holds an NMOS mirror or
 a reference sink has a power-down switch at its VDD end, and the 1:20 NMOS
 output a source switch, so that power-down current stays within its budget

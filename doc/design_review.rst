@@ -198,7 +198,9 @@ Review of the first cut
 -----------------------
 
 The first cut of the whole macro was measured and read against the
-specification. Each finding below is a failing case on that tree.
+specification. Each finding below is a failing case on that tree. Its
+figures come from that review's own runs of the first cut's decks, which are
+not committed.
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +296,8 @@ Review of the changed plan
 A change of the output stage, the wake scheme, the trim and the way the
 benches start was planned after the first cut (doc/architecture.rst). A reviewer who was
 given only the specification, the first plan and the changed plan worked the
-cases below with operating points of the kit's models and hand figures.
+cases below with operating points of the kit's models, in decks of its own
+that are not committed, and with hand figures.
 
 .. list-table::
    :header-rows: 1

@@ -130,7 +130,8 @@ Ripple taken over the simulator's points
 
 The ripple figure was the plain rms of the simulator's points, which crowd
 around the clock edges where RE kicks by about 15 mV. A 0.9 ms typical loop
-run at +10 nA gave 3.91 mV against 0.89 mV as a time-weighted rms over the
+run at +10 nA, made for the review of the first cut and not committed, gave
+3.91 mV against 0.89 mV as a time-weighted rms over the
 same 39 clocks. Every mean and rms is now taken over time, each straight
 segment counting by its duration.
 
