@@ -9,9 +9,10 @@ vclk clk_src 0 pulse(0 {vddl} 0 20n 20n 9.98u 20u)
 rclk clk_src clk 1k
 cclk clk 0 20f
 
-* power-down: low for the operating point, high from 5 us until pd_release,
-* low until pd_enter, high until pd_wake, then low
-vpd pd_src 0 pwl(0 0 5u 0 5.02u {vddl} {pd_release} {vddl} {pd_release + 20n} 0
+* power-down: high from the start, so the operating point is the state after a
+* sleep of any length; low from pd_release until pd_enter, high until pd_wake,
+* then low
+vpd pd_src 0 pwl(0 {vddl} {pd_release} {vddl} {pd_release + 20n} 0
 + {pd_enter} 0 {pd_enter + 20n} {vddl} {pd_wake} {vddl} {pd_wake + 20n} 0)
 rpd pd_src pd 1k
 cpd pd 0 20f
@@ -51,12 +52,6 @@ cref refpin 0 100f
 * working electrode biased through 1 kohm
 vwe we_src 0 0.1
 rwe we_src we 1k
-
-* Start the operating point from a running reference. The bias has a second,
-* zero-current state, and its start-up and ready nodes are held high so that
-* the solver finds the running one; they are free from the first time step.
-.ic v(xmacro.xbias.startup_sense)={vdd} v(xmacro.xbias.ready_delay)={vdd} v(xmacro.ready)={vdd}
-.nodeset v(xmacro.xbias.bias_n)=0.3 v(xmacro.xbias.bias_p)={vdd - 0.3}
 
 * wires to the decimator on the packet outputs
 cdp dp 0 50f

@@ -5,13 +5,10 @@
 .param ramp_start=0 ramp_rate=0 ramp_time=0 hold_level=0.3
 .include benches/drivers.spice
 
-* Keep steps at 0.1 us with reltol 1e-4: with 0.25 us to 1 us steps the
-* transient stops with 'timestep too small' at a detector decision.
-.options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-14 rshunt=1e13
+.include benches/options.spice
 .control
 save v(clk) v(pd) v(re) v(refpin) v(ce) i(vwe) v(dp) v(dn) v(vddl)
-optran 1 1 1 1u 5m 0
-tran 0.1u 7.2m 0 0.1u
+tran 0.5u 7.2m 0 1u
 rusage trantime traniter tranpoints
 set wr_singlescale
 set wr_vecnames

@@ -5,10 +5,9 @@
 .param ramp_start=0 ramp_rate=0 ramp_time=0 hold_level=0.3
 .include benches/drivers.spice
 
-.options method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-14 rshunt=1e13
+.include benches/options.spice
 .control
 save v(clk) v(pd) i(vdd) i(vddl)
-optran 1 1 1 1u 5m 0
 tran 0.5u 3.3m 0 1u
 rusage trantime traniter tranpoints
 set wr_singlescale

@@ -22,21 +22,26 @@ xm2n mf mb vss vss sg13_lv_nmos w=0.15u l=0.13u ; weak keeper, short L is the we
 xt2n mf clki m vss sg13_lv_nmos w=0.15u l=0.13u ; feedback gate, closed while clk is high
 xt2p mf clkb m vdd sg13_lv_pmos w=0.15u l=0.5u ; feedback gate
 
-* slave: transparent while clk is high
-xt3n mb clki s vss sg13_lv_nmos w=0.15u l=0.13u ; pass gate, logic unit
-xt3p mb clkb s vdd sg13_lv_pmos w=0.15u l=0.5u ; pass gate, logic unit
-xs1pa sx s vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; nor stack, twice the unit for two in series
-xs1pb q clr sx vdd sg13_lv_pmos w=0.3u l=0.5u ; nor stack, twice the unit for two in series
-xs1na q s vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
-xs1nb q clr vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
-xs2p sf q vdd vdd sg13_lv_pmos w=0.15u l=2u ; weak keeper, so the master wins while both pass gates conduct at the rising edge
-xs2n sf q vss vss sg13_lv_nmos w=0.15u l=0.13u ; weak keeper, short L is the weak, low-leakage nmos here (corner_current.csv)
+* slave: a clocked inverter loads it while clk is high. It drives one way
+* only, so the slave's keeper cannot reach back into the master while both
+* clock phases overlap at the rising edge (at ff, 60 C and 0.55 V a pass gate
+* here let the slave flip the master).
+xt3pa s3p mb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; clocked inverter, twice the unit for two in series
+xt3pb s clkb s3p vdd sg13_lv_pmos w=0.3u l=0.5u ; clock device next to the output
+xt3na s clki s3n vss sg13_lv_nmos w=0.3u l=0.13u ; clock device next to the output
+xt3nb s3n mb vss vss sg13_lv_nmos w=0.3u l=0.13u ; clocked inverter, twice the unit for two in series
+xs1pa qb s vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; nand, logic unit
+xs1pb qb clrb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; nand, logic unit
+xs1na qb s sx vss sg13_lv_nmos w=0.3u l=0.13u ; nand stack, twice the unit for two in series
+xs1nb sx clrb vss vss sg13_lv_nmos w=0.3u l=0.13u ; nand stack, twice the unit for two in series
+xs2p sf qb vdd vdd sg13_lv_pmos w=0.15u l=2u ; weak keeper, loses to the clocked inverter at the rising edge
+xs2n sf qb vss vss sg13_lv_nmos w=0.15u l=0.13u ; weak keeper, short L is the weak, low-leakage nmos here (corner_current.csv)
 xt4n sf clkb s vss sg13_lv_nmos w=0.15u l=0.13u ; feedback gate, closed while clk is low
 xt4p sf clki s vdd sg13_lv_pmos w=0.15u l=0.5u ; feedback gate
 
-* complement output
-xqbp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit
-xqbn qb q vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
+* true output
+xqp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit
+xqn q qb vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
 
 * wire estimates
 cw1 clkb vss 1f
@@ -45,4 +50,5 @@ cw3 m vss 0.5f
 cw4 mb vss 0.5f
 cw5 s vss 0.5f
 cw6 q vss 0.5f
+cw7 qb vss 0.5f
 .ends cupril_dff

@@ -1,7 +1,5 @@
 * cupril_logic receivers, phases and packet decode
-.subckt cupril_logic clk_in pd_in trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3
-+ q1 q1b q2 q2b pre pre_b clk_ff pd pd_b src src_b snk snk_b
-+ tp0 tp1 tp2 tp3 tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 tnb0 tnb1 tnb2 tnb3 vdd vss
+.subckt cupril_logic clk_in pd_in q1 q1b q2 q2b pre pre_b clk_ff pd pd_b src src_b snk snk_b vdd vss
 
 * clock receiver gated by power-down, so nothing on VDD toggles in PD
 xclkgatepa clkgate_x clk_in vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; two in series, twice the unit; a gate at VDDL turns it fully off
@@ -26,40 +24,6 @@ xpdrxp pd_b pd_in vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks 
 xpdrxn pd_b pd_in vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
 xpdbufp pd pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
 xpdbufn pd pd_b vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-
-* trim receivers
-xtprx0p tpb0 trim_p0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtprx0n tpb0 trim_p0 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtpbuf0p tp0 tpb0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtpbuf0n tp0 tpb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtprx1p tpb1 trim_p1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtprx1n tpb1 trim_p1 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtpbuf1p tp1 tpb1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtpbuf1n tp1 tpb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtprx2p tpb2 trim_p2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtprx2n tpb2 trim_p2 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtpbuf2p tp2 tpb2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtpbuf2n tp2 tpb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtprx3p tpb3 trim_p3 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtprx3n tpb3 trim_p3 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtpbuf3p tp3 tpb3 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtpbuf3n tp3 tpb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtnrx0p tnb0 trim_n0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtnrx0n tnb0 trim_n0 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtnbuf0p tn0 tnb0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtnbuf0n tn0 tnb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtnrx1p tnb1 trim_n1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtnrx1n tnb1 trim_n1 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtnbuf1p tn1 tnb1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtnbuf1n tn1 tnb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtnrx2p tnb2 trim_n2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtnrx2n tnb2 trim_n2 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtnbuf2p tn2 tnb2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtnbuf2n tn2 tnb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtnrx3p tnb3 trim_n3 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtnrx3n tnb3 trim_n3 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xtnbuf3p tn3 tnb3 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
-xtnbuf3n tn3 tnb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
 
 * packet decode: source on D1 = 0 and D2 = 1, sink on D1 = 1 and D2 = 0
 xsrcdecpa srcdec_x q1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; two in series, twice the unit

@@ -111,10 +111,9 @@ class TransistorBackend:
 .param pd_release={RELEASE:g} pd_enter=1 pd_wake=2 vref_time=1 vref_step=0
 .param ramp_start={ramp[0]:g} ramp_rate={ramp[1]:g} ramp_time={ramp[2]:g} hold_level=0.3
 .include benches/drivers.spice
-.options method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-14 rshunt=1e13
+.include benches/options.spice
 .control
 save v(clk) v(pd) v(re) v(refpin) i(vwe) v(dp) v(dn)
-optran 1 1 1 1u 5m 0
 tran 0.5u {stop:g} 0 1u
 set wr_singlescale
 set wr_vecnames
