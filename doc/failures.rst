@@ -46,6 +46,23 @@ and trapezoidal ringing on those stiff nodes flipped the master. Every bench
 runs with gear integration and reltol = 1e-4, and the keepers were made weak
 (0.15/2 um PMOS) so that the master wins that fight by a wide margin.
 
+Flip-flop slave reached back into the master
+--------------------------------------------
+
+At ff, 60 C and VDD = 0.55 V (a crossing of the supply's low end with the
+fast, hot corner) the sink flip-flop missed a one on its first clock after
+PD release, with the shared options (gear, reltol = 1e-3). The slave was
+loaded through a pass gate, so while both clock phases overlapped at the
+rising edge the slave's keeper and node charge reached back through it into
+the master, and a coarse time step across the edge settled the master in the
+wrong state. A run with 0.2 ns steps captured the one, so the race was
+marginal rather than absent. The slave is now loaded by a clocked inverter,
+which drives one way only, and its gate is a NAND with the clear's
+complement. The logic check (benches/logic_check.spice) then gave no error
+at typical, ss at 0 C with VDD at 0.55 V and 0.7 V, ff at 60 C with VDD at
+0.55 V, ss with bcs passives and ff with wcs passives. These runs are made by
+hand outside the sign-off.
+
 Decimator bridges stopped the loop transient
 --------------------------------------------
 
