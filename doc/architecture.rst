@@ -33,8 +33,7 @@ reference branch of the bias.
 Every mirror is built from identical unit fingers of one long device sized
 for matching (no stacks of minimum devices stand in for long ones), so a
 packet's sigma over mean under mismatch stays within the margin that the
-trim span leaves. Every ratio (trim weights, the 1:20 mirrors, the refresh
-copies) is a count of such fingers with the same finger width on both sides,
+trim span leaves. Every ratio (trim weights, the 1:20 mirrors) is a count of such fingers with the same finger width on both sides,
 because one wide finger does not scale with its width in this kit: a single
 33 um PMOS finger at L = 16 um carries 0.37 of 33 one-micron fingers (an
 operating point at typical and 37 C, review entry G3). A binary
@@ -48,33 +47,44 @@ Gate lines and wake
 -------------------
 
 The gate line of each 1:20 mirror carries a MIM capacitor against the kick of
-the cascode switching, and the cascode bias lines carry one against the
-cascode gate charge. These lines stay tied to their diode devices at all
-times. In power-down the bias stops, so the lines drain over a long sleep. A
-line cannot hold its charge through seconds of power-down at 60 C on the fast
-corner, because switch and junction leakage drain it within milliseconds.
+the cascode switching, and each cascode bias line carries one against the
+cascode gate charge. Every line stays tied to its diode device at all times,
+in power-down too, so no switch sits between a line and its diode and no
+charge is held on a floating node. In power-down the bias stops and the
+stage's PMOS supply switch opens, so the lines drain over a long sleep. The
+operating point in power-down is therefore the state after a sleep of any
+length, and every wake starts from drained lines.
 
-After PD is released the lines are refreshed before any packet fires. Until
-the bias raises ``ready``, it multiplies the reference and cascode bias
-currents by eight, and the stage scales every mirror on the way to a line by
-eight on both sides: seven extra copies of each diode and of each output that
-feeds the next diode, the trim stage's copies behind the same trim bits. Every
-line then sits at its normal current density, settles to its normal voltage
-with an eighth of its normal time constant, and is within 0.5% of its settled
-current when ``ready`` rises, at every corner. ``ready`` ends the refresh. Until
-``ready`` the decision flip-flops are held clear, so the stage stays in high
-impedance and no packet fires on a line that is still moving. ``ready`` comes
-from a capacitor charged by a copy of the bias current, so its delay tracks
-the lines' settling over corners, through a Schmitt trigger that gives it an
-edge of a few nanoseconds. It is low in power-down.
+After PD is released the bias restarts, and each line charges through its own
+diode at its normal current until it settles. There is no refresh at a raised
+current. The first plan's eight-fold refresh was dropped, because the seven
+extra copies of every diode and output made each line eight times heavier and
+the switches that gated them leaked into the lines after ``ready``.
+
+``ready`` holds the decision flip-flops clear until the lines have settled, so
+the stage stays in high impedance and no packet fires on a moving line. It
+comes from a capacitor that a copy of the multiplier's PMOS current charges
+once the start-up sense node is full, so the delay starts after the bias has
+started and scales with the same current that charges the lines. A Schmitt
+trigger and an inverter give ``ready`` an edge of a few nanoseconds. PD
+discharges the sense node and the delay capacitor, so ``ready`` is low in
+power-down and after every release until the delay has run.
+
+The delay must be long enough that every line is within 0.5% of its settled
+current when ``ready`` rises, at every corner, so that the first ten packets
+after a drained power-down carry their settled charge within 2% (row
+wake_packets, from a short bench of the output stage and bias that starts from
+the power-down operating point). It must also be short enough that the loop
+brings RE within 5 mV of its settled value within 96 clocks of PD release
+(row wake_settle), at the worst corner.
 
 Long NMOS devices in this kit conduct at a gate voltage of zero (a 2/32 um
 device carries 97 pA at typical and 735 pA at fast_hot in operating points
 of review entry G6), so a drained NMOS
-line does not turn its mirror off. Every branch that holds an NMOS mirror or
-a reference sink has a power-down switch at its VDD end, and the 1:20 NMOS
-output a source switch, so that power-down current stays within its budget
-and CE is held.
+line does not turn its mirror off. Every PMOS branch of the stage is fed
+through the stage's supply switch, which opens in power-down, and the 1:20
+NMOS output has a source switch that opens in power-down, so that
+power-down current stays within its budget and CE is held.
 
 The first plan held the lines through power-down behind hold switches and
 reconnected them at ``ready``. That failed at fast_hot, where the first packet
@@ -93,7 +103,7 @@ Logic
 -----
 
 The flip-flops' clear is ``ready`` inverted, so power-down (which holds
-``ready`` low) and the refresh after it both leave the stage in high
+``ready`` low) and the delay after it both leave the stage in high
 impedance. The CLK and PD receivers, the clock gating in power-down and the
 packet decode are as planned.
 
