@@ -7,12 +7,12 @@
 
 .include benches/options.spice
 .control
-save v(clk) v(pd) v(re) v(refpin) v(ce) i(vwe) v(dp) v(dn) v(vddl)
+save v(clk) v(pd) v(re) v(refpin) v(ce) i(vwe) v(dp) v(dn) v(vddl) v(xmacro.ready)
 tran 0.5u 7.2m 0 1u
 rusage trantime traniter tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(clk) v(pd) v(re) v(refpin) v(ce) i(vwe) v(dp) v(dn)
+wrdata loop.dat v(clk) v(pd) v(re) v(refpin) v(ce) i(vwe) v(dp) v(dn) v(xmacro.ready)
 
 * Replay the recorded streams into the decimator in d_cosim, M = 256. In the
 * same transient as the macro, the bridges stopped it at clock edges with

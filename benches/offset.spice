@@ -7,11 +7,11 @@
 
 .include benches/options.spice
 .control
-save v(clk) v(pd) v(re) v(refpin)
+save v(clk) v(pd) v(re) v(refpin) v(xmacro.ready)
 tran 0.5u 1.4m 0 1u
 rusage trantime traniter tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata offset.dat v(clk) v(pd) v(re) v(refpin)
+wrdata offset.dat v(clk) v(pd) v(re) v(refpin) v(xmacro.ready)
 .endc
 .end

@@ -7,11 +7,11 @@
 
 .include benches/options.spice
 .control
-save v(clk) v(pd) i(vdd) i(vddl)
+save v(clk) v(pd) i(vdd) i(vddl) v(xmacro.ready)
 tran 0.5u 3.3m 0 1u
 rusage trantime traniter tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata power.dat v(clk) v(pd) i(vdd) i(vddl)
+wrdata power.dat v(clk) v(pd) i(vdd) i(vddl) v(xmacro.ready)
 .endc
 .end

@@ -7,11 +7,11 @@
 
 .include benches/options.spice
 .control
-save v(clk) v(pd) v(re) v(refpin) v(dp) v(dn)
+save v(clk) v(pd) v(re) v(refpin) v(dp) v(dn) v(xmacro.ready)
 tran 0.5u 9.9m 0 1u
 rusage trantime traniter tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(clk) v(pd) v(re) v(refpin) v(dp) v(dn)
+wrdata wake.dat v(clk) v(pd) v(re) v(refpin) v(dp) v(dn) v(xmacro.ready)
 .endc
 .end

@@ -89,6 +89,29 @@ class Clocks:
         return measure.sample(waves.time, waves.column(name), self.edges - lead)
 
 
+def ready_clock(waves, clocks, supply):
+    """First clock whose edge follows the rise of the bias's ready after the last PD release."""
+    ready = waves.column("v(xmacro.ready)")
+    rises = rising_edges(waves.time, ready, supply / 2)
+    rises = rises[rises > clocks.release]
+    if rises.size == 0 or ready[-1] < supply / 2:
+        raise measure.MeasureError("ready does not rise after PD release and stay high")
+    later = np.nonzero(clocks.edges > rises[-1])[0]
+    if later.size == 0:
+        raise measure.MeasureError("ready rises after the last clock")
+    return int(later[0]) + 1
+
+
+def settled_start(clocks, ready, last_clocks):
+    """First clock of the last last_clocks, which must follow ready."""
+    first = clocks.edges.size - last_clocks
+    if first < 1:
+        raise measure.MeasureError(f"run of {clocks.edges.size} clocks too short for {last_clocks} settled clocks")
+    if first < ready:
+        raise measure.MeasureError(f"settled window starts at clock {first}, before ready at clock {ready}")
+    return first
+
+
 def packet_streams(waves, clocks, logic_rail):
     lead = 0.02 * clocks.period
     source = measure.logic_levels(clocks.before_edges(waves, "v(dp)", lead), logic_rail / 2)
@@ -109,9 +132,10 @@ def decimator_output(waves, clocks, threshold):
     return measure.signed_count(bits), first_valid_clock
 
 
-def loop_figures(waves, logic_rail, window, decimated=None, threshold=None):
+def loop_figures(waves, logic_rail, supply, window, decimated=None, threshold=None):
     """Figures of the loop run; the decimator's outputs may come from a replay file."""
     clocks = Clocks(waves, logic_rail)
+    ready = ready_clock(waves, clocks, supply)
     if decimated is None:
         decimated, threshold = waves, logic_rail / 2
     count, valid_clock = decimator_output(decimated, clocks, threshold)
@@ -135,6 +159,7 @@ def loop_figures(waves, logic_rail, window, decimated=None, threshold=None):
         "count_error_pct": measure.count_error_pct(counted, applied),
         "count_ratio": counted / applied,
         "re_offset_mv": re_offset * 1e3,
+        "ready_clock": ready,
     }
 
 
@@ -146,9 +171,10 @@ def settled_clocks(waves, logic_rail, last_clocks):
     return clocks, error
 
 
-def ripple_figures(waves, logic_rail, last_clocks):
+def ripple_figures(waves, logic_rail, supply, last_clocks):
     clocks = Clocks(waves, logic_rail)
-    start = clocks.edge(clocks.edges.size - last_clocks)
+    ready = ready_clock(waves, clocks, supply)
+    start = clocks.edge(settled_start(clocks, ready, last_clocks))
     stop = clocks.edge(clocks.edges.size)
     source, sink = packet_streams(waves, clocks, logic_rail)
     source, sink = source[-last_clocks:], sink[-last_clocks:]
@@ -156,11 +182,14 @@ def ripple_figures(waves, logic_rail, last_clocks):
         "re_ripple_mv": measure.rms_ripple(waves.time, waves.column("v(re)"), start, stop) * 1e3,
         "source_share_pct": 100.0 * source.mean(),
         "sink_share_pct": 100.0 * sink.mean(),
+        "ready_clock": ready,
     }
 
 
-def wake_figures(waves, logic_rail, last_clocks):
+def wake_figures(waves, logic_rail, supply, last_clocks):
     clocks, error = settled_clocks(waves, logic_rail, last_clocks)
+    ready = ready_clock(waves, clocks, supply)
+    settled_start(clocks, ready, last_clocks)
     settled = error[-last_clocks:].mean()
     after = error[BLANK_CLOCKS - 1:]
     if after.size <= last_clocks:
@@ -169,25 +198,31 @@ def wake_figures(waves, logic_rail, last_clocks):
         "re_error_mv": float(np.max(np.abs(after - settled))) * 1e3,
         "settled_mv": settled * 1e3,
         "release_error_mv": float(np.abs(error[0] - settled)) * 1e3,
+        "ready_clock": ready,
     }
 
 
-def step_figures(waves, logic_rail, last_clocks, step_clock):
+def step_figures(waves, logic_rail, supply, last_clocks, step_clock):
     clocks, error = settled_clocks(waves, logic_rail, last_clocks)
+    ready = ready_clock(waves, clocks, supply)
+    if step_clock < ready:
+        raise measure.MeasureError(f"the set point steps at clock {step_clock}, before ready at clock {ready}")
     after = error[step_clock:]
     settled = after[-last_clocks:].mean()
     return {
         "settle_clocks": measure.settle_clocks(after, settled, 5e-3),
         "settled_mv": settled * 1e3,
+        "ready_clock": ready,
     }
 
 
-def offset_figures(waves, logic_rail, last_clocks):
+def offset_figures(waves, logic_rail, supply, last_clocks):
     clocks = Clocks(waves, logic_rail)
-    start = clocks.edge(clocks.edges.size - last_clocks)
+    ready = ready_clock(waves, clocks, supply)
+    start = clocks.edge(settled_start(clocks, ready, last_clocks))
     stop = clocks.edge(clocks.edges.size)
     error = waves.column("v(re)") - waves.column("v(refpin)")
-    return {"re_offset_mv": measure.mean_between(waves.time, error, start, stop) * 1e3}
+    return {"re_offset_mv": measure.mean_between(waves.time, error, start, stop) * 1e3, "ready_clock": ready}
 
 
 def supply_power(waves, logic_rail, start, stop):
@@ -198,13 +233,15 @@ def supply_power(waves, logic_rail, start, stop):
 
 def power_figures(waves, logic_rail, supply, last_clocks):
     clocks = Clocks(waves, logic_rail)
-    start = clocks.edge(clocks.edges.size - last_clocks)
+    ready = ready_clock(waves, clocks, supply)
+    start = clocks.edge(settled_start(clocks, ready, last_clocks))
     stop = clocks.edge(clocks.edges.size)
     vdd, vddl = supply_power(waves, logic_rail, start, stop)
     return {
         "active_nw": (vdd * supply + vddl * logic_rail) * 1e9,
         "vdd_na": vdd * 1e9,
         "vddl_na": vddl * 1e9,
+        "ready_clock": ready,
     }
 
 
@@ -259,23 +296,24 @@ def main(argv=None):
 
     data = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.mode}.dat")
     rail = setting(args.logic_rail, "SIGNOFF_VDDL")
+    supply = setting(args.supply, "SIGNOFF_VDD")
     waves = Waveforms(data)
     print(f"reading {data}", flush=True)
     if args.mode == "loop":
         if not args.decimator:
             raise measure.MeasureError("the loop figures need --decimator")
         replay = args.decimator if os.path.isabs(args.decimator) else os.path.join(os.path.dirname(data), args.decimator)
-        figures = loop_figures(waves, rail, args.window, Waveforms(replay), 0.5)
+        figures = loop_figures(waves, rail, supply, args.window, Waveforms(replay), 0.5)
     elif args.mode == "ripple":
-        figures = ripple_figures(waves, rail, args.last)
+        figures = ripple_figures(waves, rail, supply, args.last)
     elif args.mode == "wake":
-        figures = wake_figures(waves, rail, args.last)
+        figures = wake_figures(waves, rail, supply, args.last)
     elif args.mode == "step":
-        figures = step_figures(waves, rail, args.last, args.step_clock)
+        figures = step_figures(waves, rail, supply, args.last, args.step_clock)
     elif args.mode == "offset":
-        figures = offset_figures(waves, rail, args.last)
+        figures = offset_figures(waves, rail, supply, args.last)
     elif args.mode == "power":
-        figures = power_figures(waves, rail, setting(args.supply, "SIGNOFF_VDD"), args.last)
+        figures = power_figures(waves, rail, supply, args.last)
     else:
         figures = pdcurrent_figures(waves, rail, args.settle)
     if args.mode != "pdcurrent":

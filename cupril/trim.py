@@ -30,6 +30,7 @@ SETTLE_CLOCKS = 48
 COUNT_CLOCKS = 256
 PERIOD = 20e-6
 RELEASE = 95e-6
+READY_CLOCKS = 60
 
 
 class TrimError(RuntimeError):
@@ -76,12 +77,13 @@ def search(table, scale, target=TARGET):
     return min(nearest, key=lambda one: abs(values[one] - target))
 
 
-def count_window(waves, polarity, logic_rail, settle=SETTLE_CLOCKS, clocks=COUNT_CLOCKS):
-    """Count between two packets of one polarity, after the loop has settled."""
+def count_window(waves, polarity, logic_rail, supply, settle=SETTLE_CLOCKS, clocks=COUNT_CLOCKS):
+    """Count between two packets of one polarity, once the loop has settled after ready."""
     timing = loopbench.Clocks(waves, logic_rail)
+    skip = loopbench.ready_clock(waves, timing, supply) - 1 + settle
     source, sink = loopbench.packet_streams(waves, timing, logic_rail)
-    first, last = measure.same_polarity_window(source[settle:], sink[settle:], polarity, clocks)
-    first_clock, last_clock = settle + first + 1, settle + last + 1
+    first, last = measure.same_polarity_window(source[skip:], sink[skip:], polarity, clocks)
+    first_clock, last_clock = skip + first + 1, skip + last + 1
     applied = measure.mean_between(waves.time, waves.column("i(vwe)"),
                                    timing.edge(first_clock), timing.edge(last_clock))
     return Count(applied, int(source[first_clock:last_clock].sum()),
@@ -97,15 +99,16 @@ def re_error_by_clock(waves, logic_rail):
 class TransistorBackend:
     """Whole-circuit and block runs in ngspice at the sign-off corner."""
 
-    def __init__(self, folder, header, netlist, logic_rail):
+    def __init__(self, folder, header, netlist, logic_rail, supply):
         self.folder = Path(folder)
         self.header = header
         self.netlist = netlist
         self.logic_rail = logic_rail
+        self.supply = supply
 
     def loop(self, name, current, code_p, code_n, clocks, temperature, ramp=(0.0, 0.0, 0.0)):
         """Whole loop at a faradaic current, plus a ramp (start, rate, duration)."""
-        stop = RELEASE + (clocks + 2) * PERIOD
+        stop = RELEASE + (READY_CLOCKS + clocks + 2) * PERIOD
         body = f"""* trim loop run {name}
 .param i_f={current:g} code_p={code_p} code_n={code_n}
 .param pd_release={RELEASE:g} pd_enter=1 pd_wake=2 vref_time=1 vref_step=0
@@ -113,11 +116,12 @@ class TransistorBackend:
 .include benches/drivers.spice
 .include benches/options.spice
 .control
-save v(clk) v(pd) v(re) v(refpin) i(vwe) v(dp) v(dn)
+save v(clk) v(pd) v(re) v(refpin) i(vwe) v(dp) v(dn) v(xmacro.ready)
 tran 0.5u {stop:g} 0 1u
+rusage trantime
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat v(clk) v(pd) v(re) v(refpin) i(vwe) v(dp) v(dn)
+wrdata {name}.dat v(clk) v(pd) v(re) v(refpin) i(vwe) v(dp) v(dn) v(xmacro.ready)
 .endc
 .end
 """
@@ -147,7 +151,7 @@ def calibrate(backend, temperature):
                                      SETTLE_CLOCKS + COUNT_CLOCKS + 40, temperature)
                    for name, (current, _) in jobs.items()}
         for name, (_, polarity) in jobs.items():
-            counts[polarity] = count_window(futures[name].result(), polarity, backend.logic_rail)
+            counts[polarity] = count_window(futures[name].result(), polarity, backend.logic_rail, backend.supply)
     return counts["source"], counts["sink"]
 
 
@@ -181,7 +185,7 @@ def trim_bench(backend):
                                          code_p, code_n, SETTLE_CLOCKS + COUNT_CLOCKS + 40, TRIM_TEMPERATURE)
                    for polarity, sign in (("source", 1), ("sink", -1))}
         for polarity, future in futures.items():
-            count = count_window(future.result(), polarity, backend.logic_rail)
+            count = count_window(future.result(), polarity, backend.logic_rail, backend.supply)
             errors.append(measure.count_error_pct(count.counted(), count.applied))
 
     # Drift of the packet currents from 0 C to 60 C with the found codes
@@ -200,9 +204,12 @@ def trim_bench(backend):
     }
 
 
-def largest_current(waves, logic_rail, ramp_start, rate, limit):
+def largest_current(waves, logic_rail, supply, ramp_start, rate, limit):
     """Applied current at the last clock before |RE - VREF| first exceeds the limit."""
     timing, error = re_error_by_clock(waves, logic_rail)
+    ready = timing.edge(loopbench.ready_clock(waves, timing, supply))
+    if ready > ramp_start:
+        raise measure.MeasureError(f"ready comes {(ready - ramp_start) * 1e6:.0f} us after the ramp starts")
     times = timing.edges
     inside_ramp = times >= ramp_start
     beyond = np.nonzero(inside_ramp & (np.abs(error) > limit))[0]
@@ -216,7 +223,7 @@ def largest_current(waves, logic_rail, ramp_start, rate, limit):
 
 def range_bench(backend, temperature, limit=20e-3, top=30e-9, clocks=300):
     code_p, code_n, _, _ = find_codes(backend)
-    start = RELEASE + SETTLE_CLOCKS * PERIOD
+    start = RELEASE + (READY_CLOCKS + SETTLE_CLOCKS) * PERIOD
     rate = (top - CALIBRATION_CURRENT) / (clocks * PERIOD)
     figures = {"code_p": code_p, "code_n": code_n}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -225,7 +232,7 @@ def range_bench(backend, temperature, limit=20e-3, top=30e-9, clocks=300):
                                          (start, sign * rate, clocks * PERIOD))
                    for polarity, sign in (("source", 1), ("sink", -1))}
         for polarity, future in futures.items():
-            reach, held = largest_current(future.result(), backend.logic_rail, start, rate, limit)
+            reach, held = largest_current(future.result(), backend.logic_rail, backend.supply, start, rate, limit)
             figures[f"{polarity}_na"] = reach * 1e9
             figures[f"{polarity}_held_to_end"] = int(held)
     return figures
@@ -238,7 +245,7 @@ def main(argv=None):
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         backend = TransistorBackend(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                    float(os.environ["SIGNOFF_VDDL"]))
+                                    float(os.environ["SIGNOFF_VDDL"]), float(os.environ["SIGNOFF_VDD"]))
         temperature = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         raise TrimError(f"{missing} is not set; run this under the sign-off tool") from None

@@ -4,10 +4,11 @@ import numpy as np
 
 PERIOD = 20e-6
 RAIL = 1.2
+SUPPLY = 0.6
 
 
 def synthetic(tmp_path, source_every=3, current=10e-9, clocks=360, window=256, valid_clock=None,
-              re_offset=2e-3, swap=False, names=None):
+              re_offset=2e-3, swap=False, names=None, ready_at=20):
     """A run in which a source packet fires on every third clock."""
     step = PERIOD / 40
     time = np.arange(0, (clocks + 6) * PERIOD, step)
@@ -38,6 +39,9 @@ def synthetic(tmp_path, source_every=3, current=10e-9, clocks=360, window=256, v
     }
     for k, bit in enumerate(bits):
         columns[f"v(c{k})"] = np.where(time >= valid_time, bit * RAIL, 0.0)
+    # ready rises in the middle of the clock before ready_at, so edge ready_at is the first after it
+    ready_time = first_edge + (ready_at - 1.5) * PERIOD
+    columns["v(xmacro.ready)"] = np.where(time >= ready_time, SUPPLY, 0.0)
     names = names or list(columns)
     path = tmp_path / "loop.dat"
     rows = np.column_stack([columns[name] for name in names])

@@ -2,12 +2,12 @@ import numpy as np
 import pytest
 
 from cupril import loopbench, measure
-from synthetic import RAIL, synthetic
+from synthetic import RAIL, SUPPLY, synthetic
 
 
 def test_loop_known_answer(tmp_path):
     path, count = synthetic(tmp_path)
-    figures = loopbench.loop_figures(loopbench.Waveforms(path), RAIL, 256)
+    figures = loopbench.loop_figures(loopbench.Waveforms(path), RAIL, SUPPLY, 256)
     assert figures["count"] == count == 85
     assert figures["stream_count"] == count
     assert figures["counted_na"] == pytest.approx(85 * 30 / 256, rel=1e-6)
@@ -18,7 +18,7 @@ def test_loop_known_answer(tmp_path):
 
 def test_loop_sink_stream_gives_negative_count(tmp_path):
     path, count = synthetic(tmp_path, swap=True)
-    figures = loopbench.loop_figures(loopbench.Waveforms(path), RAIL, 256)
+    figures = loopbench.loop_figures(loopbench.Waveforms(path), RAIL, SUPPLY, 256)
     assert figures["count"] == -85
     assert figures["count_ratio"] < 0
 
@@ -26,13 +26,13 @@ def test_loop_sink_stream_gives_negative_count(tmp_path):
 def test_loop_refuses_a_late_valid(tmp_path):
     path, _ = synthetic(tmp_path, valid_clock=353)
     with pytest.raises(measure.MeasureError):
-        loopbench.loop_figures(loopbench.Waveforms(path), RAIL, 256)
+        loopbench.loop_figures(loopbench.Waveforms(path), RAIL, SUPPLY, 256)
 
 
 def test_missing_vector_and_garbled_file(tmp_path):
     path, _ = synthetic(tmp_path, names=["time", "v(clk)", "v(pd)"])
     with pytest.raises(measure.MeasureError):
-        loopbench.loop_figures(loopbench.Waveforms(path), RAIL, 256)
+        loopbench.loop_figures(loopbench.Waveforms(path), RAIL, SUPPLY, 256)
     bad = tmp_path / "bad.dat"
     bad.write_text("time v(clk)\n0 1\n1e-6 x\n2e-6 1\n")
     with pytest.raises(measure.MeasureError):
@@ -43,7 +43,7 @@ def test_missing_vector_and_garbled_file(tmp_path):
 
 def test_ripple_counts_shares(tmp_path):
     path, _ = synthetic(tmp_path, clocks=160)
-    figures = loopbench.ripple_figures(loopbench.Waveforms(path), RAIL, 48)
+    figures = loopbench.ripple_figures(loopbench.Waveforms(path), RAIL, SUPPLY, 48)
     assert figures["source_share_pct"] == pytest.approx(100 / 3, abs=1.5)
     assert figures["sink_share_pct"] == 0
     assert figures["re_ripple_mv"] == pytest.approx(1 / np.sqrt(2), rel=0.05)
@@ -68,20 +68,20 @@ def replay(tmp_path, path, count=None):
 
 def test_loop_from_a_replay_file(tmp_path):
     path, count = synthetic(tmp_path)
-    figures = loopbench.loop_figures(loopbench.Waveforms(path), RAIL, 256, loopbench.Waveforms(replay(tmp_path, path)), 0.5)
+    figures = loopbench.loop_figures(loopbench.Waveforms(path), RAIL, SUPPLY, 256, loopbench.Waveforms(replay(tmp_path, path)), 0.5)
     assert figures["count"] == count == 85
 
 
 def test_main_needs_the_replay_for_the_loop(tmp_path):
     path, _ = synthetic(tmp_path)
     with pytest.raises(measure.MeasureError):
-        loopbench.main(["loop", "--data", str(path), "--logic-rail", "1.2"])
+        loopbench.main(["loop", "--data", str(path), "--logic-rail", "1.2", "--supply", "0.6"])
 
 
 def test_main_prints_figures(tmp_path, capsys):
     path, _ = synthetic(tmp_path)
     (tmp_path / "run.log").write_text("Total iterations = 10\nTransient analysis time = 36.1\n")
-    assert loopbench.main(["loop", "--data", str(path), "--logic-rail", "1.2", "--decimator", str(replay(tmp_path, path))]) == 0
+    assert loopbench.main(["loop", "--data", str(path), "--logic-rail", "1.2", "--supply", "0.6", "--decimator", str(replay(tmp_path, path))]) == 0
     out = capsys.readouterr().out
     assert "count = 85" in out and "count_error_pct = " in out and "count_difference = 0" in out
     # 361 clock edges follow the release in the synthetic run
@@ -91,7 +91,7 @@ def test_main_prints_figures(tmp_path, capsys):
 def test_main_fails_without_the_log(tmp_path):
     path, _ = synthetic(tmp_path)
     with pytest.raises(measure.MeasureError):
-        loopbench.main(["loop", "--data", str(path), "--logic-rail", "1.2", "--decimator", str(replay(tmp_path, path))])
+        loopbench.main(["loop", "--data", str(path), "--logic-rail", "1.2", "--supply", "0.6", "--decimator", str(replay(tmp_path, path))])
 
 
 def test_cpu_per_clock():
@@ -106,5 +106,35 @@ def test_cpu_per_clock():
 def test_count_difference_shows_a_lost_packet(tmp_path):
     path, count = synthetic(tmp_path)
     decimated = loopbench.Waveforms(replay(tmp_path, path, count - 1))
-    figures = loopbench.loop_figures(loopbench.Waveforms(path), RAIL, 256, decimated, 0.5)
+    figures = loopbench.loop_figures(loopbench.Waveforms(path), RAIL, SUPPLY, 256, decimated, 0.5)
     assert figures["count"] == count - 1 and figures["count_difference"] == -1
+
+
+def test_ready_clock_known_answer(tmp_path):
+    for ready_at in (7, 41):
+        path, _ = synthetic(tmp_path, clocks=160, ready_at=ready_at)
+        waves = loopbench.Waveforms(path)
+        clocks = loopbench.Clocks(waves, RAIL)
+        assert loopbench.ready_clock(waves, clocks, SUPPLY) == ready_at
+
+
+def test_ready_that_never_rises_fails(tmp_path):
+    path, _ = synthetic(tmp_path, clocks=160, ready_at=400)
+    waves = loopbench.Waveforms(path)
+    with pytest.raises(measure.MeasureError):
+        loopbench.ready_clock(waves, loopbench.Clocks(waves, RAIL), SUPPLY)
+    path, _ = synthetic(tmp_path, clocks=160, names=["time", "v(clk)", "v(pd)", "v(re)", "v(refpin)", "v(dp)", "v(dn)"])
+    with pytest.raises(measure.MeasureError):
+        loopbench.offset_figures(loopbench.Waveforms(path), RAIL, SUPPLY, 48)
+
+
+def test_settled_window_before_ready_fails(tmp_path):
+    path, _ = synthetic(tmp_path, clocks=160, ready_at=130)
+    waves = loopbench.Waveforms(path)
+    for measure_window in (loopbench.offset_figures, loopbench.ripple_figures):
+        with pytest.raises(measure.MeasureError):
+            measure_window(waves, RAIL, SUPPLY, 48)
+    figures = loopbench.offset_figures(waves, RAIL, SUPPLY, 30)
+    assert figures["ready_clock"] == 130
+    with pytest.raises(measure.MeasureError):
+        loopbench.step_figures(waves, RAIL, SUPPLY, 16, 100)

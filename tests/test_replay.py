@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from cupril import loopbench
-from synthetic import RAIL, synthetic
+from synthetic import RAIL, SUPPLY, synthetic
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -36,7 +36,7 @@ wrdata decimator.dat v(clk) v(valid) {' '.join(f'v(c{k})' for k in range(14))}
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     decimated = loopbench.Waveforms(tmp_path / "decimator.dat")
-    return loopbench.loop_figures(waves, RAIL, 256, decimated, 0.5), count
+    return loopbench.loop_figures(waves, RAIL, SUPPLY, 256, decimated, 0.5), count
 
 
 def test_replay_counts_the_streams(tmp_path):

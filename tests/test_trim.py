@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from cupril import loopbench, measure, trim
-from synthetic import RAIL, synthetic
+from synthetic import RAIL, SUPPLY, synthetic
 
 
 def ratio_table(base=30e-9, nominal=7):
@@ -63,11 +63,11 @@ def test_worst_keeps_the_sign_in_both_orders():
 
 def test_count_window_on_a_known_stream(tmp_path):
     path, _ = synthetic(tmp_path, current=10e-9)
-    count = trim.count_window(loopbench.Waveforms(path), "source", RAIL, settle=10, clocks=30)
+    count = trim.count_window(loopbench.Waveforms(path), "source", RAIL, SUPPLY, settle=10, clocks=30)
     assert count.clocks == 30
     assert count.source_packets == 10
     assert count.sink_packets == 0
     assert count.applied == pytest.approx(10e-9, rel=1e-6)
     assert count.counted() == pytest.approx(10 * 30e-9 / 30)
     with pytest.raises(measure.MeasureError):
-        trim.count_window(loopbench.Waveforms(path), "sink", RAIL, settle=10, clocks=30)
+        trim.count_window(loopbench.Waveforms(path), "sink", RAIL, SUPPLY, settle=10, clocks=30)
