@@ -1,11 +1,12 @@
 # Cupril potentiostat macro
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/cupril.toml
 COSIM_DIR := build/cosim
 
-.PHONY: all requirements test loop signoff sizing electrode cosim cosim-demo decimator-bench flow flow-bench clean \
+.PHONY: all requirements test loop signoff sizing electrode layout cosim cosim-demo decimator-bench flow flow-bench clean \
 	$(COSIM_DIR)/decimator_cosim.spice
 
 all: cosim
@@ -23,8 +24,14 @@ test: requirements cosim
 loop: requirements cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner typical
 
+# Drawn cells, from the layout scripts
+layout: build/gds/cupril_dbamp.gds
+
+build/gds/cupril_dbamp.gds: layout/cupril_dbamp.py layout/sg13g2.py cells/cupril_dbamp.spice
+	$(PYTHON_EXE) layout/cupril_dbamp.py $@
+
 # Whole sign-off of every configuration
-signoff: requirements cosim
+signoff: requirements cosim layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \

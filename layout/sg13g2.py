@@ -1,0 +1,257 @@
+# Drawing on SG13G2
+
+import os
+import statistics
+import sys
+
+kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+          "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+          "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+GRID = 0.005
+CUT = 0.19          # Via1 to Via4
+PAD = 0.29          # landing pad along a wire: the cut and two 0.05 end caps
+AREA = 0.144        # least area of Metal2 to Metal5
+WIRE = 0.29         # stubs on Metal2, tracks on Metal3, spines on Metal4, as wide as a pad
+PITCH = 0.5         # between tracks and between spines
+GAP = 0.7           # between devices in a row, so that pSD edges stay 0.31 apart
+MARGIN = 0.45       # from a channel's edge to its nearest track
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def microns(value):
+    return f"{value:.4g}u"
+
+
+class Device:
+    """A placed device: its extent and its terminals, each (net, x, y) where a Metal2 stub starts.
+    Stubs of the terminals below run down to the channel under the row, those above run up."""
+
+    def __init__(self, name, bbox, below, above=(), blocks_metal4=False):
+        self.name, self.bbox, self.below, self.above = name, bbox, list(below), list(above)
+        self.blocks_metal4 = blocks_metal4
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.target = self.layout.create_cell(name)
+        self.index = {layer: self.layout.layer(*number) for layer, number in LAYERS.items()}
+
+    # Draw shapes
+    def box(self, layer, x1, y1, x2, y2):
+        self.target.shapes(self.index[layer]).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def wire(self, layer, x1, y1, x2, y2, width=WIRE):
+        """A straight wire between two via centres, with end caps over both."""
+        end = PAD / 2
+        if x1 == x2:
+            self.box(layer, x1 - width / 2, min(y1, y2) - end, x1 + width / 2, max(y1, y2) + end)
+        else:
+            self.box(layer, min(x1, x2) - end, y1 - width / 2, max(x1, x2) + end, y1 + width / 2)
+
+    def via(self, x, y, bottom, top):
+        """Cuts from one metal to another. Pads between them have the least area."""
+        low, high = METALS.index(bottom), METALS.index(top)
+        for level in range(low, high):
+            self.square(CUTS[level], x, y, 0.42 if CUTS[level] == "TopVia1" else CUT)
+        for level in range(low, high + 1):
+            metal = METALS[level]
+            if metal == "TopMetal1":
+                size = 1.64
+            elif metal == "Metal5" and top == "TopMetal1":
+                size = 0.62
+            elif metal == "Metal1":
+                size = 0.3
+            elif level in (low, high):
+                size = PAD
+            else:
+                size = snap(AREA ** 0.5 + GRID)
+            self.square(metal, x, y, size)
+
+    def label(self, layer, x, y, text):
+        number, _ = LAYERS[layer]
+        self.top.shapes(self.layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def place(self, cell, x, y, into=None):
+        (into or self.target).insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def boxes(self, cell, layer):
+        return sorted({(round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))
+                       for b in (s.dbbox() for s in cell.each_shape(self.index[layer]) if not s.is_text())})
+
+    # Place devices
+    def mos(self, name, model, w, l, ng, nets, x, y):
+        """A MOS with its active's lower left corner at (x, y), nets holding d, g and s.
+        Its gates join in a poly bar above the active. Strips alternate s, d, s from the left."""
+        cell = self.layout.create_cell("pmos" if "pmos" in model else "nmos", "SG13_dev",
+                                       {"w": microns(w), "l": microns(l), "ng": ng})
+        active = cell.dbbox_per_layer(self.index["Activ"])
+        core = active + cell.dbbox_per_layer(self.index["GatPoly"])
+        dx = x - core.left
+        self.place(cell, dx, y)
+        top = y + active.top
+        polys = self.boxes(cell, "GatPoly")
+
+        # Join the gates and contact them in the middle; a narrow finger's poly ends below the heads of its active
+        centre = snap((polys[0][0] + polys[-1][2]) / 2 + dx)
+        gate_y = top + 0.35
+        bar = min(top + 0.15, y + polys[0][3] - 0.03)
+        self.box("GatPoly", min(polys[0][0] + dx, centre - 0.15), bar, max(polys[-1][2] + dx, centre + 0.15), top + 0.55)
+        self.square("Cont", centre, gate_y, 0.16)
+        self.square("Metal1", centre, gate_y, 0.3)
+        self.square("Via1", centre, gate_y, CUT)
+
+        # Take each strip up to Metal2 at its foot
+        below = []
+        strips = sorted({(left + right) / 2 for left, _, right, _ in self.boxes(cell, "Metal1")})
+        for order, strip in enumerate(strips):
+            sx = snap(strip + dx)
+            self.box("Metal1", sx - PAD / 2, y - 0.02, sx + PAD / 2, y + 0.3)
+            self.square("Via1", sx, y + 0.15, CUT)
+            below.append((nets["s" if order % 2 == 0 else "d"], sx, y + 0.15))
+        return Device(name, db.DBox(x, y, x + core.width(), top + 0.55), below, [(nets["g"], centre, gate_y)])
+
+    def tap(self, name, net, well, x, y):
+        """A 1 um substrate or well tie, taken up to Metal2 at its centre."""
+        self.place(self.layout.create_cell("ntap1" if well else "ptap1", "SG13_dev", {"w": "1u", "l": "1u"}), x, y)
+        self.square("Via1", x + 0.5, y + 0.5, CUT)
+        return Device(name, db.DBox(x, y, x + 1, y + 1), [(net, x + 0.5, y + 0.5)])
+
+    def cmim(self, name, w, l, nets, x, y):
+        """A MIM, nets holding plus (top plate) and minus. The bottom plate goes down through a Metal5 tab
+        at its lower left corner, the top plate through a TopMetal1 tab to a stack on its right."""
+        plate_x, plate_y = x + 0.6, y + 1.2
+        self.place(self.layout.create_cell("cmim", "SG13_dev", {"w": microns(w), "l": microns(l)}), plate_x, plate_y)
+        minus_x, minus_y = plate_x + 0.3, y + 0.3
+        self.box("Metal5", minus_x - 0.3, minus_y - 0.3, minus_x + 0.3, plate_y)
+        self.via(minus_x, minus_y, "Metal2", "Metal5")
+        plus_x, plus_y = plate_x + w + 0.6 + 0.25 + 0.31, snap(plate_y + l / 2)
+        self.box("TopMetal1", plate_x + w - 2.0, plus_y - 0.82, plus_x, plus_y + 0.82)
+        self.via(plus_x, plus_y, "Metal2", "TopMetal1")
+        bbox = db.DBox(x, y, plus_x + 0.82, plate_y + l + 0.6)
+        return Device(name, bbox, [(nets["plus"], plus_x, plus_y), (nets["minus"], minus_x, minus_y)], blocks_metal4=True)
+
+    # Place rows
+    def row(self, name, entries, well):
+        """Draw a row into its own cell, left to right, each entry a function (drawing, x) -> Device."""
+        self.target = self.layout.create_cell(name)
+        devices, x = [], 0.0
+        for entry in entries:
+            device = entry(self, x)
+            devices.append(device)
+            x = snap(device.bbox.right + GAP)
+        if well:
+            inside = [d.bbox for d in devices if not d.blocks_metal4]
+            left, right = min(b.left for b in inside), max(b.right for b in inside)
+            self.box("NWell", left - 0.31, -0.31, right + 0.31, max(b.top for b in inside) - 0.55 + 0.31)
+        self.target = self.top
+        return Row(name, self.layout.cell(name), devices)
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        self.layout.write(path)
+
+
+class Row:
+    def __init__(self, name, cell, devices):
+        self.name, self.cell, self.devices, self.y = name, cell, devices, 0.0
+        self.height = max(d.bbox.top for d in devices)
+
+
+def stack(drawing, rows, ports):
+    """Stack the rows with a channel of Metal3 tracks under and over each, join every net's
+    terminals in a channel on one track, and join a net's tracks in several channels on a Metal4 spine."""
+
+    # Gather terminals by channel: under row 0, over row 0, under row 1 ...
+    channels = []
+    for row in rows:
+        for side in ("below", "above"):
+            terminals = {}
+            for device in row.devices:
+                for net, x, y in getattr(device, side):
+                    terminals.setdefault(net, []).append((x, y))
+            channels.append(terminals)
+
+    # Give each net that several channels hold a spine column near its terminals
+    blocked = [(d.bbox.left - PITCH, d.bbox.right + PITCH) for row in rows for d in row.devices if d.blocks_metal4]
+    spines, taken = {}, []
+    for net in sorted({n for c in channels for n in c}):
+        used = [k for k, c in enumerate(channels) if net in c]
+        if len(used) < 2:
+            continue
+        wanted = statistics.median(x for k in used for x, _ in channels[k][net])
+        span = (used[0], used[-1])
+        for step in range(400):
+            x = snap(round(wanted / PITCH) * PITCH + (step + 1) // 2 * PITCH * (1 if step % 2 else -1))
+            clash = any(abs(x - other) < PITCH and a <= span[1] and span[0] <= b for other, a, b in taken)
+            if not clash and not any(left < x < right for left, right in blocked):
+                break
+        spines[net] = x
+        taken.append((x, *span))
+
+    # Pack each channel's tracks left edge first
+    tracks = []
+    for terminals in channels:
+        ends, assigned = [], {}
+        spans = {}
+        for net, points in terminals.items():
+            xs = [x for x, _ in points] + [spines.get(net, points[0][0])]
+            spans[net] = (min(xs), max(max(xs), min(xs) + 0.3))
+        for net, (left, right) in sorted(spans.items(), key=lambda item: item[1]):
+            track = next((k for k, end in enumerate(ends) if end + PAD + 0.24 <= left), len(ends))
+            ends[track:track + 1] = [right]
+            assigned[net] = track
+        tracks.append((assigned, spans, max(len(ends), 1)))
+
+    # Set each row's height and draw the tracks and stubs
+    y, levels = 0.0, {}
+    for number, row in enumerate(rows):
+        for side in ("below", "above"):
+            k = 2 * number + (side == "above")
+            assigned, spans, count = tracks[k]
+            if side == "above":
+                base = y
+            else:
+                base, row.y = y, y + 2 * MARGIN + (count - 1) * PITCH
+            for net, track in assigned.items():
+                track_y = base + MARGIN + track * PITCH
+                levels.setdefault(net, []).append(track_y)
+                drawing.wire("Metal3", spans[net][0], track_y, spans[net][1], track_y)
+                for x, stub_y in channels[k][net]:
+                    drawing.wire("Metal2", x, stub_y + row.y, x, track_y)
+                    drawing.via(x, track_y, "Metal2", "Metal3")
+                if net in spines:
+                    drawing.via(spines[net], track_y, "Metal3", "Metal4")
+            if side == "below":
+                y = row.y + row.height
+                drawing.place(row.cell, 0, row.y)
+            else:
+                y = base + 2 * MARGIN + (count - 1) * PITCH
+
+    # Draw the spines and label the ports
+    for net, x in spines.items():
+        drawing.wire("Metal4", x, min(levels[net]), x, max(levels[net]))
+    for net in ports:
+        if net in spines:
+            drawing.label("Metal4", spines[net], statistics.mean(levels[net]), net)
+        else:
+            k = next(k for k, c in enumerate(channels) if net in c)
+            drawing.label("Metal3", statistics.mean(tracks[k][1][net]), levels[net][0], net)
+    return y
