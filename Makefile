@@ -25,10 +25,15 @@ loop: requirements cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner typical
 
 # Drawn cells, from the layout scripts
-layout: build/gds/cupril_dbamp.gds
+layout: build/gds/cupril_dbamp.gds build/lvs/cupril_dbamp.spice
 
 build/gds/cupril_dbamp.gds: layout/cupril_dbamp.py layout/sg13g2.py cells/cupril_dbamp.spice
 	$(PYTHON_EXE) layout/cupril_dbamp.py $@
+
+# Drop the estimated wire loads for LVS, because the drawn wiring replaces them
+build/lvs/%.spice: cells/%.spice
+	mkdir -p $(@D)
+	grep -v -i '^cw_' $< > $@
 
 # Whole sign-off of every configuration
 signoff: requirements cosim layout

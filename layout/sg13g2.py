@@ -21,7 +21,7 @@ CUT = 0.19          # Via1 to Via4
 PAD = 0.29          # landing pad along a wire: the cut and two 0.05 end caps
 AREA = 0.144        # least area of Metal2 to Metal5
 WIRE = 0.29         # stubs on Metal2, tracks on Metal3, spines on Metal4, as wide as a pad
-PITCH = 0.5         # between tracks and between spines
+PITCH = 1.0         # between tracks and between spines, against coupling between nets
 GAP = 0.7           # between devices in a row, so that pSD edges stay 0.31 apart
 MARGIN = 0.45       # from a channel's edge to its nearest track
 
