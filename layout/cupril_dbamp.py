@@ -9,12 +9,17 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells/cupril_dbamp.spice"
 PORTS = ["vref", "re", "pre", "pre_b", "s1", "s2", "vdd", "vss"]
 
-# Rows of one detector, left to right. The other detector is the mirror image.
-NMOS = ["tap", "xclear", "xfeedn", "xrst_ref", "tap", ("abba", "xn_ref", "xn_re"), "tap", "xrst_re",
-        "xcn_ref", "xcn_re", "xclr_oref", "xclr_ore", "xclr_mref", "xclr_mre", "tap",
-        "xsn1", "xsn2", "xsn3", "xsn4", "tap"]
-PMOS = ["xres", "tap", "xcharge", "xfeedp", ("abba", "xp_ref", "xp_re"), "tap", "xlimit", "xin_ref", "xin_re",
-        "xcp_ref", "xcp_re", "tap", "xsp1", "xsp2", "xsp3", "xsp4", "tap"]
+# Rows of one detector from the bottom, left to right. The other detector is the mirror image.
+LATCH_NMOS = ["tap", "xcn_ref", "xcn_re", "xclr_oref", "xclr_ore", "xclr_mref", "xclr_mre", "tap",
+              "xsn1", "xsn2", "xsn3", "xsn4", "tap"]
+LATCH_PMOS = ["tap", "xlimit", "xin_ref", "xin_re", "xcp_ref", "xcp_re", "tap", "xsp1", "xsp2", "xsp3", "xsp4", "tap"]
+NMOS = ["tap", "xclear", "xfeedn", "xrst_ref", "tap", ("abba", "xn_ref", "xn_re"), "tap", "xrst_re", "tap"]
+PMOS = ["xres", "tap", "xcharge", "xfeedp", ("abba", "xp_ref", "xp_re"), "tap"]
+
+# Balance each detector's two sides, and keep its latch outputs off its inputs
+SIDES = ("_sink", "_source")
+PAIRS = [(a + side, b + side) for side in SIDES for a, b in [("x_ref", "x_re"), ("m_ref", "m_re"), ("o_ref", "o_re")]]
+APART = [(output + side, net) for side in SIDES for output in ("o_ref", "o_re") for net in ("re", "vref")]
 
 
 # Read the schematic's devices
@@ -81,15 +86,16 @@ def pair(names, rail):
 # Draw and route
 def main(path):
     drawing = sg13g2.Drawing("cupril_dbamp")
-    print("cupril_dbamp: placing the NMOS row")
-    nmos = drawing.row("nmos_row", pair(NMOS, "vss"), well=False)
-    print("cupril_dbamp: placing the PMOS row")
-    pmos = drawing.row("pmos_row", pair(PMOS, "vdd"), well=True)
+    rows = []
+    for name, names, rail in [("row_latch_nmos", LATCH_NMOS, "vss"), ("row_latch_pmos", LATCH_PMOS, "vdd"),
+                              ("row_nmos", NMOS, "vss"), ("row_pmos", PMOS, "vdd")]:
+        print(f"cupril_dbamp: placing the row {name}")
+        rows.append(drawing.row(name, pair(names, rail), well=rail == "vdd"))
     print("cupril_dbamp: routing channels and spines")
-    height = sg13g2.stack(drawing, [nmos, pmos], PORTS)
+    height = sg13g2.stack(drawing, rows, PORTS, PAIRS, APART)
     drawing.write(path)
-    width = max(nmos.cell.dbbox().right, pmos.cell.dbbox().right)
-    count = sum(len(row.devices) for row in (nmos, pmos))
+    width = max(row.width for row in rows)
+    count = sum(len(row.devices) for row in rows)
     print(f"cupril_dbamp: {count} devices and taps, {width:.2f} x {height:.2f} um, written to {path}")
 
 

@@ -151,6 +151,8 @@ class Drawing:
     # Place rows
     def row(self, name, entries, well):
         """Draw a row into its own cell, left to right, each entry a function (drawing, x) -> Device."""
+        # A row named like a PCell (nmos, pmos) would merge with it in the GDS and drop devices
+        assert not self.layout.has_cell(name), f"the row {name} is named like a cell that is already drawn"
         self.target = self.layout.create_cell(name)
         devices, x = [], 0.0
         for entry in entries:
@@ -171,26 +173,34 @@ class Drawing:
 
 class Row:
     def __init__(self, name, cell, devices):
-        self.name, self.cell, self.devices, self.y = name, cell, devices, 0.0
+        self.name, self.cell, self.devices, self.x, self.y = name, cell, devices, 0.0, 0.0
         self.height = max(d.bbox.top for d in devices)
+        self.width = max(d.bbox.right for d in devices)
 
 
-def stack(drawing, rows, ports):
+def stack(drawing, rows, ports, pairs=(), apart=()):
     """Stack the rows with a channel of Metal3 tracks under and over each, join every net's
-    terminals in a channel on one track, and join a net's tracks in several channels on a Metal4 spine."""
+    terminals in a channel on one track, and join a net's tracks in several channels on a Metal4 spine.
+    The two nets of a pair get tracks of one length. Neither a pair's nor two nets kept apart have
+    neighbouring tracks or spines."""
+    partners = {}
+    for a, b in [*pairs, *apart]:
+        partners.setdefault(a, set()).add(b)
+        partners.setdefault(b, set()).add(a)
 
-    # Gather terminals by channel: under row 0, over row 0, under row 1 ...
-    channels = []
+    # Centre the rows and gather terminals by channel: under row 0, over row 0, under row 1 ...
+    channels, width = [], max(row.width for row in rows)
     for row in rows:
+        row.x = snap((width - row.width) / 2)
         for side in ("below", "above"):
             terminals = {}
             for device in row.devices:
                 for net, x, y in getattr(device, side):
-                    terminals.setdefault(net, []).append((x, y))
+                    terminals.setdefault(net, []).append((x + row.x, y))
             channels.append(terminals)
 
     # Give each net that several channels hold a spine column near its terminals
-    blocked = [(d.bbox.left - PITCH, d.bbox.right + PITCH) for row in rows for d in row.devices if d.blocks_metal4]
+    blocked = [(row.x + d.bbox.left - PITCH, row.x + d.bbox.right + PITCH) for row in rows for d in row.devices if d.blocks_metal4]
     spines, taken = {}, []
     for net in sorted({n for c in channels for n in c}):
         used = [k for k, c in enumerate(channels) if net in c]
@@ -200,25 +210,37 @@ def stack(drawing, rows, ports):
         span = (used[0], used[-1])
         for step in range(400):
             x = snap(round(wanted / PITCH) * PITCH + (step + 1) // 2 * PITCH * (1 if step % 2 else -1))
-            clash = any(abs(x - other) < PITCH and a <= span[1] and span[0] <= b for other, a, b in taken)
+            clash = any(abs(x - other) < (2 if name in partners.get(net, ()) else 1) * PITCH and a <= span[1] and span[0] <= b
+                        for name, other, a, b in taken)
             if not clash and not any(left < x < right for left, right in blocked):
                 break
         spines[net] = x
-        taken.append((x, *span))
+        taken.append((net, x, *span))
 
-    # Pack each channel's tracks left edge first
+    # Pack each channel's tracks left edge first, pairs at equal length and a track apart
     tracks = []
     for terminals in channels:
-        ends, assigned = [], {}
         spans = {}
         for net, points in terminals.items():
             xs = [x for x, _ in points] + [spines.get(net, points[0][0])]
             spans[net] = (min(xs), max(max(xs), min(xs) + 0.3))
+        for a, b in pairs:
+            if a in spans and b in spans:
+                spans[a] = spans[b] = (min(spans[a][0], spans[b][0]), max(spans[a][1], spans[b][1]))
+        lanes, assigned = [], {}
+
+        def fits(k, net, left, right):
+            if k < len(lanes) and any(left - PAD - 0.24 < end and start < right + PAD + 0.24 for _, start, end in lanes[k]):
+                return False
+            near = [item for lane in lanes[max(k - 1, 0):k + 2] for item in lane]
+            return not any(name in partners.get(net, ()) and left < end and start < right for name, start, end in near)
+
         for net, (left, right) in sorted(spans.items(), key=lambda item: item[1]):
-            track = next((k for k, end in enumerate(ends) if end + PAD + 0.24 <= left), len(ends))
-            ends[track:track + 1] = [right]
+            track = next(k for k in range(len(lanes) + 2) if fits(k, net, left, right))
+            lanes += [[] for _ in range(track + 1 - len(lanes))]
+            lanes[track].append((net, left, right))
             assigned[net] = track
-        tracks.append((assigned, spans, max(len(ends), 1)))
+        tracks.append((assigned, spans, max(len(lanes), 1)))
 
     # Set each row's height and draw the tracks and stubs
     y, levels = 0.0, {}
@@ -241,7 +263,7 @@ def stack(drawing, rows, ports):
                     drawing.via(spines[net], track_y, "Metal3", "Metal4")
             if side == "below":
                 y = row.y + row.height
-                drawing.place(row.cell, 0, row.y)
+                drawing.place(row.cell, row.x, row.y)
             else:
                 y = base + 2 * MARGIN + (count - 1) * PITCH
 
