@@ -87,8 +87,8 @@ def pair(names, rail):
 def main(path):
     drawing = sg13g2.Drawing("cupril_dbamp")
     rows = []
-    for name, names, rail in [("row_latch_nmos", LATCH_NMOS, "vss"), ("row_latch_pmos", LATCH_PMOS, "vdd"),
-                              ("row_nmos", NMOS, "vss"), ("row_pmos", PMOS, "vdd")]:
+    for name, names, rail in [("latch_nmos", LATCH_NMOS, "vss"), ("latch_pmos", LATCH_PMOS, "vdd"),
+                              ("nmos", NMOS, "vss"), ("pmos", PMOS, "vdd")]:
         print(f"cupril_dbamp: placing the row {name}")
         rows.append(drawing.row(name, pair(names, rail), well=rail == "vdd"))
     print("cupril_dbamp: routing channels and spines")

@@ -151,9 +151,8 @@ class Drawing:
     # Place rows
     def row(self, name, entries, well):
         """Draw a row into its own cell, left to right, each entry a function (drawing, x) -> Device."""
-        # A row named like a PCell (nmos, pmos) would merge with it in the GDS and drop devices
-        assert not self.layout.has_cell(name), f"the row {name} is named like a cell that is already drawn"
-        self.target = self.layout.create_cell(name)
+        # Prefix the row's cell name, because a row named like a PCell (nmos, pmos) merges with it in the GDS
+        self.target = self.layout.create_cell("row_" + name)
         devices, x = [], 0.0
         for entry in entries:
             device = entry(self, x)
@@ -163,8 +162,8 @@ class Drawing:
             inside = [d.bbox for d in devices if not d.blocks_metal4]
             left, right = min(b.left for b in inside), max(b.right for b in inside)
             self.box("NWell", left - 0.31, -0.31, right + 0.31, max(b.top for b in inside) - 0.55 + 0.31)
-        self.target = self.top
-        return Row(name, self.layout.cell(name), devices)
+        row, self.target = Row(name, self.target, devices), self.top
+        return row
 
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
