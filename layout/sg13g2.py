@@ -216,7 +216,8 @@ def stack(drawing, rows, ports, pairs=(), apart=()):
         spines[net] = x
         taken.append((net, x, *span))
 
-    # Pack each channel's tracks left edge first, pairs at equal length and a track apart
+    # Pack each channel's tracks left edge first, from the row outwards, pairs at equal length and a track
+    # apart. Nets of pairs go first, so that they get the tracks nearest the row and the shortest stubs.
     tracks = []
     for terminals in channels:
         spans = {}
@@ -234,7 +235,7 @@ def stack(drawing, rows, ports, pairs=(), apart=()):
             near = [item for lane in lanes[max(k - 1, 0):k + 2] for item in lane]
             return not any(name in partners.get(net, ()) and left < end and start < right for name, start, end in near)
 
-        for net, (left, right) in sorted(spans.items(), key=lambda item: item[1]):
+        for net, (left, right) in sorted(spans.items(), key=lambda item: (item[0] not in partners, item[1])):
             track = next(k for k in range(len(lanes) + 2) if fits(k, net, left, right))
             lanes += [[] for _ in range(track + 1 - len(lanes))]
             lanes[track].append((net, left, right))
@@ -252,7 +253,7 @@ def stack(drawing, rows, ports, pairs=(), apart=()):
             else:
                 base, row.y = y, y + 2 * MARGIN + (count - 1) * PITCH
             for net, track in assigned.items():
-                track_y = base + MARGIN + track * PITCH
+                track_y = base + MARGIN + (track if side == "above" else count - 1 - track) * PITCH
                 levels.setdefault(net, []).append(track_y)
                 drawing.wire("Metal3", spans[net][0], track_y, spans[net][1], track_y)
                 for x, stub_y in channels[k][net]:
