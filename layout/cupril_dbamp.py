@@ -18,8 +18,9 @@ PMOS = ["xres", "tap", "xcharge", "xfeedp", ("abba", "xp_ref", "xp_re"), "tap"]
 
 # Balance each detector's two sides, and keep its latch outputs off its inputs
 SIDES = ("_sink", "_source")
-PAIRS = [(a + side, b + side) for side in SIDES for a, b in [("x_ref", "x_re"), ("m_ref", "m_re"), ("o_ref", "o_re")]]
-APART = [(output + side, net) for side in SIDES for output in ("o_ref", "o_re") for net in ("re", "vref")]
+PAIRS = [("x_ref" + side, "x_re" + side) for side in SIDES]
+APART = [(a + side, b) for side in SIDES for a, b in [("o_ref", "o_re" + side), ("m_ref", "m_re" + side),
+                                                     ("o_ref", "re"), ("o_re", "re"), ("o_ref", "vref"), ("o_re", "vref")]]
 
 
 # Read the schematic's devices
