@@ -1,38 +1,24 @@
 * Output stage and bias: packet currents, trim, compliance and kickback
 
-* supply
+* supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* source packet from 10 to 30 us, sink packet from 40 to 60 us
-vsrc_in src_in 0 pwl(0 0 10u 0 10.01u {vdd} 30u {vdd} 30.01u 0)
-vsnk_in snk_in 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
-vpd_in pd_in 0 0
-
-* trim inputs, set per run
-vtp0_in tp0_in 0 0
-vtp1_in tp1_in 0 0
-vtp2_in tp2_in 0 0
-vtp3_in tp3_in 0 0
-vtn0_in tn0_in 0 0
-vtn1_in tn1_in 0 0
-vtn2_in tn2_in 0 0
-vtn3_in tn3_in 0 0
-
-* input resistors
+* PD high for the operating point and released at 5 us; one source packet and one sink packet
+vpd_in pd_in 0 pwl(0 {vdd} 5u {vdd} 5.02u 0)
+vsrc_in src_in 0 pwl(0 0 {tsrc} 0 {tsrc + 20n} {vdd} {tsrc + 20u} {vdd} {tsrc + 20.02u} 0)
+vsnk_in snk_in 0 pwl(0 0 {tsnk} 0 {tsnk + 20n} {vdd} {tsnk + 20u} {vdd} {tsnk + 20.02u} 0)
+.param tsrc = 400u
+.param tsnk = 440u
+rpd pd_in pd_r 4.7k
 rsrc src_in src_r 4.7k
 rsnk snk_in snk_r 4.7k
-rpd pd_in pd_r 4.7k
-rtp0 tp0_in tp0_r 4.7k
-rtp1 tp1_in tp1_r 4.7k
-rtp2 tp2_in tp2_r 4.7k
-rtp3 tp3_in tp3_r 4.7k
-rtn0 tn0_in tn0_r 4.7k
-rtn1 tn1_in tn1_r 4.7k
-rtn2 tn2_in tn2_r 4.7k
-rtn3 tn3_in tn3_r 4.7k
 
-* kit inverters (sg13g2_inv_1 devices) on VDD, each pair gives a signal and its complement
+* kit inverters (sg13g2_inv_1 devices) on VDD give each signal and its complement
+xn_pd1 pd_b pd_r vss vss sg13_lv_nmos w=0.74u l=0.13u
+xp_pd1 pd_b pd_r vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xn_pd2 pd pd_b vss vss sg13_lv_nmos w=0.74u l=0.13u
+xp_pd2 pd pd_b vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 xn_src1 src_b src_r vss vss sg13_lv_nmos w=0.74u l=0.13u
 xp_src1 src_b src_r vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 xn_src2 src src_b vss vss sg13_lv_nmos w=0.74u l=0.13u
@@ -41,47 +27,39 @@ xn_snk1 snk_b snk_r vss vss sg13_lv_nmos w=0.74u l=0.13u
 xp_snk1 snk_b snk_r vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 xn_snk2 snk snk_b vss vss sg13_lv_nmos w=0.74u l=0.13u
 xp_snk2 snk snk_b vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_pd1 pd_b pd_r vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_pd1 pd_b pd_r vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_pd2 pd pd_b vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_pd2 pd pd_b vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tp0a tpb0 tp0_r vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tp0a tpb0 tp0_r vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tp0b tp0 tpb0 vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tp0b tp0 tpb0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tp1a tpb1 tp1_r vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tp1a tpb1 tp1_r vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tp1b tp1 tpb1 vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tp1b tp1 tpb1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tp2a tpb2 tp2_r vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tp2a tpb2 tp2_r vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tp2b tp2 tpb2 vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tp2b tp2 tpb2 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tp3a tpb3 tp3_r vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tp3a tpb3 tp3_r vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tp3b tp3 tpb3 vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tp3b tp3 tpb3 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tn0a tnb0 tn0_r vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tn0a tnb0 tn0_r vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tn0b tn0 tnb0 vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tn0b tn0 tnb0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tn1a tnb1 tn1_r vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tn1a tnb1 tn1_r vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tn1b tn1 tnb1 vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tn1b tn1 tnb1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tn2a tnb2 tn2_r vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tn2a tnb2 tn2_r vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tn2b tn2 tnb2 vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tn2b tn2 tnb2 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tn3a tnb3 tn3_r vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tn3a tnb3 tn3_r vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xn_tn3b tn3 tnb3 vss vss sg13_lv_nmos w=0.74u l=0.13u
-xp_tn3b tn3 tnb3 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+
+* trim pins at logic-rail levels through 10 kOhm and 20 fF, set per run
+.param code_p = 9
+.param code_n = 9
+vtp0 tp0_src 0 {vddl * (floor(code_p / 1) - 2 * floor(code_p / 2))}
+vtp1 tp1_src 0 {vddl * (floor(code_p / 2) - 2 * floor(code_p / 4))}
+vtp2 tp2_src 0 {vddl * (floor(code_p / 4) - 2 * floor(code_p / 8))}
+vtp3 tp3_src 0 {vddl * (floor(code_p / 8) - 2 * floor(code_p / 16))}
+vtn0 tn0_src 0 {vddl * (floor(code_n / 1) - 2 * floor(code_n / 2))}
+vtn1 tn1_src 0 {vddl * (floor(code_n / 2) - 2 * floor(code_n / 4))}
+vtn2 tn2_src 0 {vddl * (floor(code_n / 4) - 2 * floor(code_n / 8))}
+vtn3 tn3_src 0 {vddl * (floor(code_n / 8) - 2 * floor(code_n / 16))}
+rtp0 tp0_src trim_p0 10k
+rtp1 tp1_src trim_p1 10k
+rtp2 tp2_src trim_p2 10k
+rtp3 tp3_src trim_p3 10k
+rtn0 tn0_src trim_n0 10k
+rtn1 tn1_src trim_n1 10k
+rtn2 tn2_src trim_n2 10k
+rtn3 tn3_src trim_n3 10k
+ctp0 trim_p0 0 20f
+ctp1 trim_p1 0 20f
+ctp2 trim_p2 0 20f
+ctp3 trim_p3 0 20f
+ctn0 trim_n0 0 20f
+ctn1 trim_n1 0 20f
+ctn2 trim_n2 0 20f
+ctn3 trim_n3 0 20f
 
 * device under test
-xbias pd pd_b source_reference sink_reference source_cascode sink_cascode ready vdd vss cupril_bias
-xstage ce src src_b snk snk_b pd pd_b tp0 tp1 tp2 tp3 tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 tnb0 tnb1 tnb2 tnb3
-+ source_reference sink_reference source_cascode sink_cascode ready vdd vss cupril_outstage
+xbias pd pd_b source_reference sink_reference source_cascode sink_cascode ready ready_b vdd vss cupril_bias
+xstage ce src src_b snk snk_b pd pd_b ready ready_b trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3
++ source_reference sink_reference source_cascode sink_cascode vdd vss cupril_outstage
 
 * CE load: a forced voltage, or the counter electrode (18.5 kOhm and 2 nF) when rforce is opened
 vforce force 0 0.3
@@ -94,70 +72,42 @@ ccounter layer solution 2n
 * line holders for the kickback reference, open unless altered to 1 Ohm
 vhold_source_gate hold_source_gate 0 0
 vhold_sink_gate hold_sink_gate 0 0
-vhold_source_bias hold_source_bias 0 0
-vhold_sink_bias hold_sink_bias 0 0
-rhold_source_gate hold_source_gate xstage.source_mirror_gate 1e15
-rhold_sink_gate hold_sink_gate xstage.sink_mirror_gate 1e15
-rhold_source_bias hold_source_bias xstage.source_cascode_bias 1e15
-rhold_sink_bias hold_sink_bias xstage.sink_cascode_bias 1e15
+rhold_source_gate hold_source_gate xstage.source_mirror 1e15
+rhold_sink_gate hold_sink_gate xstage.sink_trim_out 1e15
 
-* Hold the start-up and ready nodes high for the operating point, so that it is the running state
-* with the lines connected. These nodes carry nA and the solver lands elsewhere without help.
-.ic v(xbias.startup_sense)={vdd} v(xbias.ready_delay)={vdd} v(ready)={vdd}
-.nodeset v(xbias.bias_n)=0.3 v(xbias.bias_p)={vdd-0.3}
-
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e13
+.include benches/options.spice
 
 .control
 set num_threads=1
+save i(vforce) i(vcounter) v(ready) v(xstage.source_mirror) v(xstage.sink_trim_out)
 
-* When the operating point fails, let the fallback transient run long enough for the lines to settle.
-optran 1 1 1 1u 5m 0
-save v(vdd) i(vforce) i(vcounter) v(xstage.source_mirror_gate) v(xstage.sink_mirror_gate) v(xstage.source_cascode_bias) v(xstage.sink_cascode_bias)
-
-* set the nominal codes, nearest 30 nA at typical and 27 C
-setplot const
+* nominal codes, nearest 30 nA at the typical corner and 27 C
 let nominal_source = 9
 let nominal_sink = 9
 
-* read the supply for the trim levels
-op
-let supply_reading = v(vdd)
-set supply_value = $&supply_reading
-setplot const
-let supply = $supply_value
-
-* sweep both trim codes together at CE = 0.3 V
+* sweep both codes together at CE = 0.3 V, each run from the power-down operating point
 let ip = vector(16)
 let in = vector(16)
-let k = 0
-while k < 16
-  let level0 = (k % 2) * supply
-  let level1 = (floor(k / 2) % 2) * supply
-  let level2 = (floor(k / 4) % 2) * supply
-  let level3 = (floor(k / 8) % 2) * supply
-  alter vtp0_in dc = $&level0
-  alter vtn0_in dc = $&level0
-  alter vtp1_in dc = $&level1
-  alter vtn1_in dc = $&level1
-  alter vtp2_in dc = $&level2
-  alter vtn2_in dc = $&level2
-  alter vtp3_in dc = $&level3
-  alter vtn3_in dc = $&level3
-  tran 50n 66u
-  meas tran qsource integ i(vforce) from=9.5u to=35u
-  meas tran qsink integ i(vforce) from=39.5u to=65u
-  let const.ip[const.k] = abs(qsource) / 20u * 1e9
-  let const.in[const.k] = abs(qsink) / 20u * 1e9
+let code = 0
+while code < 16
+  alterparam code_p = $&code
+  alterparam code_n = $&code
+  reset
+  tran 0.2u 470u
+  meas tran qsource integ i(vforce) from=398u to=425u
+  meas tran qsink integ i(vforce) from=438u to=465u
+  meas tran tready when v(ready)=0.3 rise=1
+  let const.ip[const.code] = abs(qsource) / 20u * 1e9
+  let const.in[const.code] = abs(qsink) / 20u * 1e9
   setplot const
-  let value = ip[k]
-  echo "ip_code_$&k = $&value"
-  let value = in[k]
-  echo "in_code_$&k = $&value"
-  let k = k + 1
+  let value = ip[code]
+  echo "ip_code_$&code = $&value"
+  let value = in[code]
+  echo "in_code_$&code = $&value"
+  let code = code + 1
 end
 
-* report the nominal currents, the largest step and the span
+* nominal currents, the largest step and the span
 let value = ip[nominal_source]
 echo "ip_na = $&value"
 let value = in[nominal_sink]
@@ -175,23 +125,9 @@ let span_high = min(ip[15] / mid_source, in[15] / mid_sink)
 echo "span_low = $&span_low"
 echo "span_high = $&span_high"
 
-* apply the nominal codes and force CE to 0.3, 0.2 and 0.35 V
-let level0 = (nominal_source % 2) * supply
-let level1 = (floor(nominal_source / 2) % 2) * supply
-let level2 = (floor(nominal_source / 4) % 2) * supply
-let level3 = (floor(nominal_source / 8) % 2) * supply
-alter vtp0_in dc = $&level0
-alter vtp1_in dc = $&level1
-alter vtp2_in dc = $&level2
-alter vtp3_in dc = $&level3
-let level0 = (nominal_sink % 2) * supply
-let level1 = (floor(nominal_sink / 2) % 2) * supply
-let level2 = (floor(nominal_sink / 4) % 2) * supply
-let level3 = (floor(nominal_sink / 8) % 2) * supply
-alter vtn0_in dc = $&level0
-alter vtn1_in dc = $&level1
-alter vtn2_in dc = $&level2
-alter vtn3_in dc = $&level3
+* nominal codes with CE forced to 0.3, 0.2 and 0.35 V
+alterparam code_p = 9
+alterparam code_n = 9
 let qs = vector(3)
 let qk = vector(3)
 let leak = vector(3)
@@ -203,13 +139,14 @@ let j = 0
 while j < 3
   let level = levels[j]
   alter vforce dc = $&level
-  tran 50n 66u
-  meas tran qsource integ i(vforce) from=9.5u to=35u
-  meas tran qsink integ i(vforce) from=39.5u to=65u
-  meas tran qidle integ i(vforce) from=4u to=9.5u
+  reset
+  tran 0.2u 470u
+  meas tran qsource integ i(vforce) from=398u to=425u
+  meas tran qsink integ i(vforce) from=438u to=465u
+  meas tran qidle integ i(vforce) from=370u to=395u
   let const.qs[const.j] = abs(qsource)
   let const.qk[const.j] = abs(qsink)
-  let const.leak[const.j] = qidle / 5.5u * 1e12
+  let const.leak[const.j] = qidle / 25u * 1e12
   setplot const
   let j = j + 1
 end
@@ -237,29 +174,25 @@ while m < 3
 end
 echo "ce_leak_pa = $&worst"
 
-* measure kickback on the counter electrode, lines free and then held at their idle values
+* kickback on the counter electrode, lines free and then held at their idle values
 alter vforce dc = 0.3
 alter rforce = 1e12
-tran 50n 66u
-meas tran qsource integ i(vcounter) from=9.5u to=35u
-meas tran qsink integ i(vcounter) from=39.5u to=65u
-meas tran source_gate find v(xstage.source_mirror_gate) at=9.5u
-meas tran sink_gate find v(xstage.sink_mirror_gate) at=9.5u
-meas tran source_bias find v(xstage.source_cascode_bias) at=9.5u
-meas tran sink_bias find v(xstage.sink_cascode_bias) at=9.5u
+reset
+tran 0.2u 470u
+meas tran qsource integ i(vcounter) from=398u to=425u
+meas tran qsink integ i(vcounter) from=438u to=465u
+meas tran source_gate find v(xstage.source_mirror) at=395u
+meas tran sink_gate find v(xstage.sink_trim_out) at=395u
 set free_source = $&qsource
 set free_sink = $&qsink
 alter vhold_source_gate dc = $&source_gate
 alter vhold_sink_gate dc = $&sink_gate
-alter vhold_source_bias dc = $&source_bias
-alter vhold_sink_bias dc = $&sink_bias
 alter rhold_source_gate = 1
 alter rhold_sink_gate = 1
-alter rhold_source_bias = 1
-alter rhold_sink_bias = 1
-tran 50n 66u
-meas tran qsource integ i(vcounter) from=9.5u to=35u
-meas tran qsink integ i(vcounter) from=39.5u to=65u
+reset
+tran 0.2u 470u
+meas tran qsource integ i(vcounter) from=398u to=425u
+meas tran qsink integ i(vcounter) from=438u to=465u
 set held_source = $&qsource
 set held_sink = $&qsink
 setplot const
@@ -272,5 +205,6 @@ end
 echo "kickback_pct = $&worst"
 echo "kickback_source_pct = $&kick_source"
 echo "kickback_sink_pct = $&kick_sink"
+rusage totcputime
 .endc
 .end
