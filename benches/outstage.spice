@@ -5,11 +5,12 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * PD high for the operating point and released at 5 us; one source packet and one sink packet
+* once the lines have settled
 vpd_in pd_in 0 pwl(0 {vdd} 5u {vdd} 5.02u 0)
 vsrc_in src_in 0 pwl(0 0 {tsrc} 0 {tsrc + 20n} {vdd} {tsrc + 20u} {vdd} {tsrc + 20.02u} 0)
 vsnk_in snk_in 0 pwl(0 0 {tsnk} 0 {tsnk + 20n} {vdd} {tsnk + 20u} {vdd} {tsnk + 20.02u} 0)
-.param tsrc = 400u
-.param tsnk = 440u
+.param tsrc = 1800u
+.param tsnk = 1840u
 rpd pd_in pd_r 4.7k
 rsrc src_in src_r 4.7k
 rsnk snk_in snk_r 4.7k
@@ -93,9 +94,9 @@ while code < 16
   alterparam code_p = $&code
   alterparam code_n = $&code
   reset
-  tran 0.2u 470u
-  meas tran qsource integ i(vforce) from=398u to=425u
-  meas tran qsink integ i(vforce) from=438u to=465u
+  tran 0.5u 1870u
+  meas tran qsource integ i(vforce) from=1798u to=1825u
+  meas tran qsink integ i(vforce) from=1838u to=1865u
   meas tran tready when v(ready)=0.3 rise=1
   let const.ip[const.code] = abs(qsource) / 20u * 1e9
   let const.in[const.code] = abs(qsink) / 20u * 1e9
@@ -138,12 +139,12 @@ let levels[2] = 0.35
 let j = 0
 while j < 3
   let level = levels[j]
-  alter vforce dc = $&level
   reset
-  tran 0.2u 470u
-  meas tran qsource integ i(vforce) from=398u to=425u
-  meas tran qsink integ i(vforce) from=438u to=465u
-  meas tran qidle integ i(vforce) from=370u to=395u
+  alter vforce dc = $&level
+  tran 0.5u 1870u
+  meas tran qsource integ i(vforce) from=1798u to=1825u
+  meas tran qsink integ i(vforce) from=1838u to=1865u
+  meas tran qidle integ i(vforce) from=1770u to=1795u
   let const.qs[const.j] = abs(qsource)
   let const.qk[const.j] = abs(qsink)
   let const.leak[const.j] = qidle / 25u * 1e12
@@ -175,24 +176,23 @@ end
 echo "ce_leak_pa = $&worst"
 
 * kickback on the counter electrode, lines free and then held at their idle values
+reset
 alter vforce dc = 0.3
 alter rforce = 1e12
-reset
-tran 0.2u 470u
-meas tran qsource integ i(vcounter) from=398u to=425u
-meas tran qsink integ i(vcounter) from=438u to=465u
-meas tran source_gate find v(xstage.source_mirror) at=395u
-meas tran sink_gate find v(xstage.sink_trim_out) at=395u
+tran 0.5u 1870u
+meas tran qsource integ i(vcounter) from=1798u to=1825u
+meas tran qsink integ i(vcounter) from=1838u to=1865u
+meas tran source_gate find v(xstage.source_mirror) at=1795u
+meas tran sink_gate find v(xstage.sink_trim_out) at=1795u
 set free_source = $&qsource
 set free_sink = $&qsink
 alter vhold_source_gate dc = $&source_gate
 alter vhold_sink_gate dc = $&sink_gate
 alter rhold_source_gate = 1
 alter rhold_sink_gate = 1
-reset
-tran 0.2u 470u
-meas tran qsource integ i(vcounter) from=398u to=425u
-meas tran qsink integ i(vcounter) from=438u to=465u
+tran 0.5u 1870u
+meas tran qsource integ i(vcounter) from=1798u to=1825u
+meas tran qsink integ i(vcounter) from=1838u to=1865u
 set held_source = $&qsource
 set held_sink = $&qsink
 setplot const
@@ -205,6 +205,6 @@ end
 echo "kickback_pct = $&worst"
 echo "kickback_source_pct = $&kick_source"
 echo "kickback_sink_pct = $&kick_sink"
-rusage totcputime
+rusage all
 .endc
 .end

@@ -47,60 +47,60 @@ vsolution solution 0 0.3
 
 .control
 set num_threads=1
-save v(ready) i(vdd) @n.xbias.xm_source_reference.nsg13_lv_nmos[ids] @n.xbias.xm_inject.nsg13_lv_pmos[ids]
+save v(ready) i(vdd) @n.xbias.xm_source_reference.nsg13_hv_nmos[ids] @n.xbias.xm_inject.nsg13_lv_pmos[ids]
 
 * release PD from its operating point at 20 us
-tran 0.5u 820u
-let iref = @n.xbias.xm_source_reference.nsg13_lv_nmos[ids]
-meas tran release_final avg iref from=780u to=820u
+tran 0.5u 1.5m
+set release_plot = $curplot
+let iref = @n.xbias.xm_source_reference.nsg13_hv_nmos[ids]
+meas tran release_final avg iref from=1.45m to=1.5m
 meas tran ready_release when v(ready)=0.3 rise=1
-meas tran idd_idle avg i(vdd) from=780u to=820u
+meas tran idd_idle avg i(vdd) from=1.45m to=1.5m
 meas tran idd_pd avg i(vdd) from=10u to=19u
-meas tran inject avg @n.xbias.xm_inject.nsg13_lv_pmos[ids] from=780u to=820u
+meas tran inject avg @n.xbias.xm_inject.nsg13_lv_pmos[ids] from=1.45m to=1.5m
+set release_final = $&release_final
 
 * ramp the supply from 0 V with PD low
 alterparam ramp = 1
 reset
-tran 0.5u 800u
-let iref = @n.xbias.xm_source_reference.nsg13_lv_nmos[ids]
-meas tran ramp_final avg iref from=760u to=800u
+save v(ready) i(vdd) @n.xbias.xm_source_reference.nsg13_hv_nmos[ids] @n.xbias.xm_inject.nsg13_lv_pmos[ids]
+tran 0.5u 1.5m
+let iref = @n.xbias.xm_source_reference.nsg13_hv_nmos[ids]
+meas tran ramp_final avg iref from=1.45m to=1.5m
 meas tran ready_ramp when v(ready)=0.3 rise=1
+set ramp_final = $&ramp_final
 
-* settle each run against the other run's final current, so a dead reference cannot pass;
-* the settling time is the last time point that is more than 5% off
-let outside = abs(iref / tran1.release_final - 1) > 0.05
+* Settle each run against the other run's final current, so that a dead reference cannot pass.
+* The settling time is the last time point more than 5% off.
+let outside = abs(iref / $release_final - 1) gt 0.05
 let settle_ramp = vecmax(outside * time)
-let ramp_reference = ramp_final
-let const.ramp_reference = ramp_reference
-let const.settle_ramp = settle_ramp
-let const.ready_ramp = ready_ramp
-setplot tran1
-let outside = (abs(iref / const.ramp_reference - 1) > 0.05) * (time > 20e-6)
+set settle_ramp = $&settle_ramp
+set ready_ramp = $&ready_ramp
+setplot $release_plot
+let outside = (abs(iref / $ramp_final - 1) gt 0.05) * (time gt 20e-6)
 let settle_release = vecmax(outside * time) - 20e-6
-let const.settle_release = settle_release
-setplot const
 
 * report the figures
-let settle = max(settle_ramp, settle_release) * 1e6
+let settle = max($settle_ramp, settle_release) * 1e6
 echo "settle_us = $&settle"
-let value = settle_ramp * 1e6
+let value = $settle_ramp * 1e6
 echo "settle_ramp_us = $&value"
 let value = settle_release * 1e6
 echo "settle_release_us = $&value"
-let value = tran1.release_final * 1e9
+let value = release_final * 1e9
 echo "iref_na = $&value"
-let value = ramp_reference * 1e9
+let value = $ramp_final * 1e9
 echo "iref_ramp_na = $&value"
-let value = (tran1.ready_release - 20e-6) * 1e6
+let value = (ready_release - 20e-6) * 1e6
 echo "ready_release_us = $&value"
-let value = ready_ramp * 1e6
+let value = $ready_ramp * 1e6
 echo "ready_ramp_us = $&value"
-let value = -tran1.idd_idle * 1e9
+let value = -idd_idle * 1e9
 echo "idd_idle_na = $&value"
-let value = -tran1.idd_pd * 1e9
+let value = -idd_pd * 1e9
 echo "idd_pd_na = $&value"
-let value = abs(tran1.inject) * 1e9
+let value = abs(inject) * 1e9
 echo "startup_leak_na = $&value"
-rusage totcputime
+rusage all
 .endc
 .end

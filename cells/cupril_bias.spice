@@ -5,13 +5,13 @@
 xm_pair_diode bias_p bias_p vdd vdd sg13_lv_pmos w=4u l=16u ng=4 ; 64 um2, 0.29 mV sigma of the pair
 xm_pair_wide bias_n bias_p bias_r vdd sg13_lv_pmos w=32u l=16u ng=32 ; 8 diode fingers
 xr_bias vdd bias_r vss rhigh w=0.5u l=250u b=63 ; about 47 MOhm for 1.2 nA at 27 C
-xm_mirror_diode bias_n bias_n vss vss sg13_lv_nmos w=2.4u l=48u ng=4 ; stage unit finger, 115 um2
-xm_mirror_out bias_p bias_n vss vss sg13_lv_nmos w=2.4u l=48u ng=4 ; matches the diode
+xm_mirror_diode bias_n bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; 10/2 um thick-oxide fingers, 200 um2, saturated as a diode
+xm_mirror_out bias_p bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; matches the diode
 
 * reference and cascode branches, 1:1 copies of a multiplier branch
-xm_source_reference source_reference bias_n vss vss sg13_lv_nmos w=2.4u l=48u ng=4 ; matches the diode
-xm_sink_reference sink_reference bias_n vss vss sg13_lv_nmos w=2.4u l=48u ng=4 ; matches the diode
-xm_source_cascode source_cascode bias_n vss vss sg13_lv_nmos w=2.4u l=48u ng=4 ; matches the diode
+xm_source_reference source_reference bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; matches the diode
+xm_sink_reference sink_reference bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; matches the diode
+xm_source_cascode source_cascode bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; matches the diode
 xm_sink_cascode sink_cascode bias_p vdd vdd sg13_lv_pmos w=4u l=16u ng=4 ; matches the pair diode
 
 * power-down pulls
@@ -22,14 +22,15 @@ xs_pd_n bias_n pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; NMOS gates to VSS
 * Its supply switch keeps it off in PD, where the sense node is held empty.
 xs_inject_supply inject_supply pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; off in PD
 xm_inject bias_n startup_sense inject_supply vdd sg13_lv_pmos w=0.15u l=4u ; some 10 nA into bias_n while the sense node is low
-xm_sense startup_sense bias_p vdd vdd sg13_lv_pmos w=1u l=16u ; one pair finger
+xm_sense startup_sense bias_p vdd vdd sg13_lv_pmos w=2u l=16u ng=2 ; two pair fingers, twice the ready source
 xs_sense_reset startup_sense pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; empties the sense node in PD
 xc_sense startup_sense vss cap_cmim w=5u l=5u ; 50 fF
 
-* ready delay: a pair-finger copy charges the delay capacitor, so the delay tracks the line currents
-xm_ready_source ready_delay bias_p vdd vdd sg13_lv_pmos w=1u l=16u ; one pair finger
+* ready delay: a pair-finger copy charges the delay capacitor once the sense node is full,
+* so the delay starts after the start-up and tracks the line currents
+xm_ready_source ready_delay bias_p startup_sense vdd sg13_lv_pmos w=1u l=16u ; one pair finger
 xs_ready_reset ready_delay pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; empties the delay node in PD
-xc_ready ready_delay vss cap_cmim w=14u l=14u ; 0.4 pF
+xc_ready ready_delay vss cap_cmim w=16u l=16u ; 0.4 pF
 
 * Schmitt trigger on the delay node, then an inverter
 xm_schmitt_n1 schmitt_n ready_delay vss vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS leaks least
@@ -50,7 +51,7 @@ cw_inject_supply inject_supply vss 1f
 cw_ready_delay ready_delay vss 1f
 cw_schmitt_n schmitt_n vss 1f
 cw_schmitt_p schmitt_p vss 1f
-cw_ready_b ready_b vss 2f
-cw_ready ready vss 2f
+cw_ready_b ready_b vss 10f
+cw_ready ready vss 10f
 
 .ends cupril_bias
