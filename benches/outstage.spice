@@ -62,25 +62,20 @@ xbias pd pd_b source_reference sink_reference source_cascode sink_cascode ready 
 xstage ce src src_b snk snk_b pd pd_b ready ready_b trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3
 + source_reference sink_reference source_cascode sink_cascode vdd vss cupril_outstage
 
-* CE load: a forced voltage, or the counter electrode (18.5 kOhm and 2 nF) when rforce is opened
-vforce force 0 0.3
-rforce ce force 1m
-vsolution solution 0 0.3
-vcounter ce counter 0
-rcounter counter layer 18.5k
-ccounter layer solution 2n
+* CE forced, 0.3 V unless altered
+vforce ce 0 0.3
 
 * line holders for the kickback reference, open unless altered to 1 Ohm
 vhold_source_gate hold_source_gate 0 0
 vhold_sink_gate hold_sink_gate 0 0
-rhold_source_gate hold_source_gate xstage.source_mirror 1e15
+rhold_source_gate hold_source_gate source_reference 1e15
 rhold_sink_gate hold_sink_gate xstage.sink_trim_out 1e15
 
 .include benches/options.spice
 
 .control
 set num_threads=1
-save i(vforce) i(vcounter) v(ready) v(xstage.source_mirror) v(xstage.sink_trim_out)
+save i(vforce) v(ready) v(source_reference) v(xstage.sink_trim_out)
 
 * nominal codes, nearest 30 nA at the typical corner and 27 C
 let nominal_source = 9
@@ -175,14 +170,13 @@ while m < 3
 end
 echo "ce_leak_pa = $&worst"
 
-* kickback on the counter electrode, lines free and then held at their idle values
+* kickback with CE forced to 0.3 V, lines free and then held at their idle values
 reset
 alter vforce dc = 0.3
-alter rforce = 1e12
 tran 0.5u 1870u
-meas tran qsource integ i(vcounter) from=1798u to=1825u
-meas tran qsink integ i(vcounter) from=1838u to=1865u
-meas tran source_gate find v(xstage.source_mirror) at=1795u
+meas tran qsource integ i(vforce) from=1798u to=1825u
+meas tran qsink integ i(vforce) from=1838u to=1865u
+meas tran source_gate find v(source_reference) at=1795u
 meas tran sink_gate find v(xstage.sink_trim_out) at=1795u
 set free_source = $&qsource
 set free_sink = $&qsink
@@ -191,8 +185,8 @@ alter vhold_sink_gate dc = $&sink_gate
 alter rhold_source_gate = 1
 alter rhold_sink_gate = 1
 tran 0.5u 1870u
-meas tran qsource integ i(vcounter) from=1798u to=1825u
-meas tran qsink integ i(vcounter) from=1838u to=1865u
+meas tran qsource integ i(vforce) from=1798u to=1825u
+meas tran qsink integ i(vforce) from=1838u to=1865u
 set held_source = $&qsource
 set held_sink = $&qsink
 setplot const

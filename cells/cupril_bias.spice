@@ -9,8 +9,8 @@ xm_mirror_diode bias_n bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; 10/2 um t
 xm_mirror_out bias_p bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; matches the diode
 
 * reference and cascode branches, 1:1 copies of a multiplier branch
-xm_source_reference source_reference bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; matches the diode
-xm_sink_reference sink_reference bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; matches the diode
+xm_source_reference source_reference bias_n vss vss sg13_hv_nmos w=140u l=2u ng=14 ; 1.4 diodes, sets the source packet
+xm_sink_reference sink_reference bias_n vss vss sg13_hv_nmos w=280u l=2u ng=28 ; 2.8 diodes, for the 1:10 sink mirror
 xm_source_cascode source_cascode bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; matches the diode
 xm_sink_cascode sink_cascode bias_p vdd vdd sg13_lv_pmos w=4u l=16u ng=4 ; matches the pair diode
 
@@ -30,7 +30,7 @@ xc_sense startup_sense vss cap_cmim w=5u l=5u ; 50 fF
 * so the delay starts after the start-up and tracks the line currents
 xm_ready_source ready_delay bias_p startup_sense vdd sg13_lv_pmos w=1u l=16u ; one pair finger
 xs_ready_reset ready_delay pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; empties the delay node in PD
-xc_ready ready_delay vss cap_cmim w=16u l=16u ; 0.4 pF
+xc_ready ready_delay vss cap_cmim w=20u l=20u ; 0.6 pF, ready after the lines have settled
 
 * Schmitt trigger on the delay node, then an inverter
 xm_schmitt_n1 schmitt_n ready_delay vss vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS leaks least
