@@ -121,6 +121,24 @@ let span_high = min(ip[15] / mid_source, in[15] / mid_sink)
 echo "span_low = $&span_low"
 echo "span_high = $&span_high"
 
+* codes nearest 30 nA and their distance from the ends of the range
+let best_source = 0
+let best_sink = 0
+let m = 1
+while m < 16
+  if abs(ip[m] - 30) < abs(ip[best_source] - 30)
+    let best_source = m
+  end
+  if abs(in[m] - 30) < abs(in[best_sink] - 30)
+    let best_sink = m
+  end
+  let m = m + 1
+end
+echo "code_30na_source = $&best_source"
+echo "code_30na_sink = $&best_sink"
+let reach = min(min(best_source, 15 - best_source), min(best_sink, 15 - best_sink))
+echo "reach_margin_codes = $&reach"
+
 * nominal codes with CE forced to 0.3, 0.2 and 0.35 V
 alterparam code_p = 9
 alterparam code_n = 9
