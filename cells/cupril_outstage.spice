@@ -30,20 +30,21 @@ xs_source_to_output3 source_extra3 trim_p3 source_drain vss sg13_lv_nmos w=0.15u
 xc_source_mirror vdd source_reference cap_cmim w=30u l=30u ; 1.4 pF against the kick
 
 * source cascode, at the density of its replica
-xm_source_cascode ce source_cascode_gate source_drain vdd sg13_lv_pmos w=3.75u l=0.5u ng=25 ; 25 replica fingers
+xm_source_cascode ce source_cascode_gate source_drain vdd sg13_lv_pmos w=7.5u l=0.5u ng=25 ; 25 replica fingers
 
-* source cascode bias: the replica sits on a resistor of 1.64 bias resistors, so the
-* mirror keeps 3.4 kT/q of drain voltage at every corner
-xr_source_bias stage_supply source_bias_middle vss rhigh w=0.5u l=250u b=104
-xm_source_bias_replica source_cascode source_cascode source_bias_middle vdd sg13_lv_pmos w=0.15u l=0.5u
-xc_source_cascode vdd source_cascode cap_cmim w=14u l=14u ; 0.3 pF against the cascode gate charge
+* source cascode bias: the replica sits on a resistor of 2.26 bias resistors, so the mirror
+* keeps 4.7 kT/q of drain voltage at every corner, where a few millivolts of replica
+* mismatch move its current little
+xr_source_bias stage_supply source_bias_middle vss rhigh w=0.5u l=250u b=144
+xm_source_bias_replica source_cascode source_cascode source_bias_middle vdd sg13_lv_pmos w=0.3u l=0.5u
+xc_source_cascode vdd source_cascode cap_cmim w=20u l=20u ; 0.6 pF against the cascode gate charge
 
 * source cascode gate: bias line during a packet, VDD otherwise
 xs_source_on source_cascode src source_cascode_gate vss sg13_lv_nmos w=0.3u l=0.13u
 xs_source_off source_cascode_gate src vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * cancel the kick of the output drain on the source line
-xc_source_cancel src source_reference cap_cmim w=2.12u l=2.12u ; 7 fF, sized on the typical corner
+xc_source_cancel src source_reference cap_cmim w=2.47u l=2.47u ; 9 fF, sized on the typical corner
 
 * sink trim, (32 + code) / (47 - code) from 0.15/20 um PMOS fingers
 xm_sink_trim_diode sink_reference sink_reference stage_supply vdd sg13_lv_pmos w=4.8u l=20u ng=32 ; 32 units, 96 um2
@@ -69,19 +70,19 @@ xs_sink_to_output3 sink_branch3 trim_n3 sink_trim_out vss sg13_lv_nmos w=0.15u l
 xm_sink_diode sink_trim_out sink_trim_out vss vss sg13_hv_nmos w=40u l=5u ng=4 ; 200 um2, 0.5 mV sigma
 xm_sink_output sink_drain sink_trim_out sink_foot vss sg13_hv_nmos w=400u l=5u ng=40 ; 10 diodes
 xs_sink_foot sink_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; stops the output in PD
-xm_sink_cascode ce sink_cascode_gate sink_drain vss sg13_lv_nmos w=3.75u l=0.2u ng=25 ; 25 replica fingers, short for least leakage
+xm_sink_cascode ce sink_cascode_gate sink_drain vss sg13_lv_nmos w=7.5u l=0.2u ng=25 ; 25 replica fingers, short for least leakage
 
-* sink cascode bias: the replica sits on a resistor of 1.64 bias resistors
-xm_sink_bias_replica sink_cascode sink_cascode sink_bias_middle vss sg13_lv_nmos w=0.15u l=0.2u
-xr_sink_bias sink_bias_middle vss vss rhigh w=0.5u l=250u b=104
-xc_sink_cascode sink_cascode vss cap_cmim w=14u l=14u ; 0.3 pF against the cascode gate charge
+* sink cascode bias: the replica sits on a resistor of 2.26 bias resistors
+xm_sink_bias_replica sink_cascode sink_cascode sink_bias_middle vss sg13_lv_nmos w=0.3u l=0.2u
+xr_sink_bias sink_bias_middle vss vss rhigh w=0.5u l=250u b=144
+xc_sink_cascode sink_cascode vss cap_cmim w=20u l=20u ; 0.6 pF against the cascode gate charge
 
 * sink cascode gate: bias line during a packet, VSS otherwise
 xs_sink_on sink_cascode snk_b sink_cascode_gate vdd sg13_lv_pmos w=0.3u l=0.13u
 xs_sink_off sink_cascode_gate snk_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * cancel the kick of the output drain on the sink line
-xc_sink_cancel sink_trim_out snk_b cap_cmim w=3.33u l=3.33u ; 17 fF, sized on the typical corner
+xc_sink_cancel sink_trim_out snk_b cap_cmim w=3.83u l=3.83u ; 22 fF, sized on the typical corner
 
 * wire estimates
 cw_stage_supply stage_supply vss 2f
