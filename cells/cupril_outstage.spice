@@ -30,13 +30,13 @@ xs_source_to_output3 source_extra3 trim_p3 source_drain vss sg13_lv_nmos w=0.15u
 xc_source_mirror vdd source_reference cap_cmim w=30u l=30u ; 1.4 pF against the kick
 
 * source cascode, at the density of its replica
-xm_source_cascode ce source_cascode_gate source_drain vdd sg13_lv_pmos w=7.5u l=0.5u ng=25 ; 25 replica fingers
+xm_source_cascode ce source_cascode_gate source_drain vdd sg13_lv_pmos w=1.5u l=0.5u ng=10 ; ten times the replica's finger density, narrow against leakage
 
-* source cascode bias: the replica sits on a resistor of 2.26 bias resistors, so the mirror
-* keeps 4.7 kT/q of drain voltage at every corner, where a few millivolts of replica
-* mismatch move its current little
-xr_source_bias stage_supply source_bias_middle vss rhigh w=0.5u l=250u b=144
-xm_source_bias_replica source_cascode source_cascode source_bias_middle vdd sg13_lv_pmos w=0.3u l=0.5u
+* source cascode bias: the replica sits on a resistor of 3.37 bias resistors (7 kT/q), and
+* the denser cascode leaves the mirror 4.7 kT/q of drain voltage at every corner, where a few
+* millivolts of replica mismatch move its current little
+xr_source_bias stage_supply source_bias_middle vss rhigh w=0.5u l=250u b=214
+xm_source_bias_replica source_cascode source_cascode source_bias_middle vdd sg13_lv_pmos w=0.6u l=0.5u ng=4
 xc_source_cascode vdd source_cascode cap_cmim w=20u l=20u ; 0.6 pF against the cascode gate charge
 
 * source cascode gate: bias line during a packet, VDD otherwise
@@ -70,11 +70,11 @@ xs_sink_to_output3 sink_branch3 trim_n3 sink_trim_out vss sg13_lv_nmos w=0.15u l
 xm_sink_diode sink_trim_out sink_trim_out vss vss sg13_hv_nmos w=40u l=5u ng=4 ; 200 um2, 0.5 mV sigma
 xm_sink_output sink_drain sink_trim_out sink_foot vss sg13_hv_nmos w=400u l=5u ng=40 ; 10 diodes
 xs_sink_foot sink_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; stops the output in PD
-xm_sink_cascode ce sink_cascode_gate sink_drain vss sg13_lv_nmos w=7.5u l=0.2u ng=25 ; 25 replica fingers, short for least leakage
+xm_sink_cascode ce sink_cascode_gate sink_drain vss sg13_lv_nmos w=1.5u l=0.13u ng=10 ; ten times the replica's finger density, short and narrow against leakage
 
-* sink cascode bias: the replica sits on a resistor of 2.26 bias resistors
-xm_sink_bias_replica sink_cascode sink_cascode sink_bias_middle vss sg13_lv_nmos w=0.3u l=0.2u
-xr_sink_bias sink_bias_middle vss vss rhigh w=0.5u l=250u b=144
+* sink cascode bias: the replica sits on a resistor of 3.37 bias resistors
+xm_sink_bias_replica sink_cascode sink_cascode sink_bias_middle vss sg13_lv_nmos w=0.6u l=0.13u ng=4
+xr_sink_bias sink_bias_middle vss vss rhigh w=0.5u l=250u b=214
 xc_sink_cascode sink_cascode vss cap_cmim w=20u l=20u ; 0.6 pF against the cascode gate charge
 
 * sink cascode gate: bias line during a packet, VSS otherwise
@@ -82,7 +82,7 @@ xs_sink_on sink_cascode snk_b sink_cascode_gate vdd sg13_lv_pmos w=0.3u l=0.13u
 xs_sink_off sink_cascode_gate snk_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * cancel the kick of the output drain on the sink line
-xc_sink_cancel sink_trim_out snk_b cap_cmim w=3.83u l=3.83u ; 22 fF, sized on the typical corner
+xc_sink_cancel sink_trim_out snk_b cap_cmim w=3.68u l=3.68u ; 20 fF, sized on the typical corner
 
 * wire estimates
 cw_stage_supply stage_supply vss 2f
