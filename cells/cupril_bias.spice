@@ -4,15 +4,15 @@
 * beta multiplier, 1:8 PMOS pair with its well at VDD, so I R = kT/q ln 8
 xm_pair_diode bias_p bias_p vdd vdd sg13_lv_pmos w=4u l=16u ng=4 ; 64 um2, 0.29 mV sigma of the pair
 xm_pair_wide bias_n bias_p bias_r vdd sg13_lv_pmos w=32u l=16u ng=32 ; 8 diode fingers
-xr_bias vdd bias_r vss rhigh w=0.5u l=250u b=63 ; about 47 MOhm for 1.2 nA at 27 C
+xr_bias vdd bias_r vss rhigh w=0.5u l=250u b=41 ; about 29 MOhm for 1.6 nA at 27 C, for a fast start-up
 xm_mirror_diode bias_n bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; 10/2 um thick-oxide fingers, 200 um2, saturated as a diode
 xm_mirror_out bias_p bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; matches the diode
 
-* reference and cascode branches, 1:1 copies of a multiplier branch
-xm_source_reference source_reference bias_n vss vss sg13_hv_nmos w=140u l=2u ng=14 ; 1.4 diodes, sets the source packet
-xm_sink_reference sink_reference bias_n vss vss sg13_hv_nmos w=280u l=2u ng=28 ; 2.8 diodes, for the 1:10 sink mirror
-xm_source_cascode source_cascode bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; matches the diode
-xm_sink_cascode sink_cascode bias_p vdd vdd sg13_lv_pmos w=4u l=16u ng=4 ; matches the pair diode
+* reference and cascode branches, copies of a multiplier branch
+xm_source_reference source_reference bias_n vss vss sg13_hv_nmos w=90u l=2u ng=9 ; 0.9 diodes, sets the source packet
+xm_sink_reference sink_reference bias_n vss vss sg13_hv_nmos w=180u l=2u ng=18 ; 1.8 diodes, for the 1:10 sink mirror
+xm_source_cascode source_cascode bias_n vss vss sg13_hv_nmos w=70u l=2u ng=7 ; 0.7 diodes, 1.1 nA into the replica resistor
+xm_sink_cascode sink_cascode bias_p vdd vdd sg13_lv_pmos w=3u l=16u ng=3 ; three pair fingers, 1.1 nA
 
 * power-down pulls
 xs_pd_p bias_p pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; PMOS gates to VDD
@@ -30,7 +30,7 @@ xc_sense startup_sense vss cap_cmim w=5u l=5u ; 50 fF
 * so the delay starts after the start-up and tracks the line currents
 xm_ready_source ready_delay bias_p startup_sense vdd sg13_lv_pmos w=1u l=16u ; one pair finger
 xs_ready_reset ready_delay pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; empties the delay node in PD
-xc_ready ready_delay vss cap_cmim w=20u l=20u ; 0.6 pF, ready after the lines have settled
+xc_ready ready_delay vss cap_cmim w=24u l=24u ; 0.86 pF, ready after the lines have settled
 
 * Schmitt trigger on the delay node, then an inverter
 xm_schmitt_n1 schmitt_n ready_delay vss vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS leaks least
