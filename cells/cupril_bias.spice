@@ -30,7 +30,7 @@ xc_sense startup_sense vss cap_cmim w=5u l=5u ; 50 fF
 * so the delay starts after the start-up and tracks the line currents
 xm_ready_source ready_delay bias_p startup_sense vdd sg13_lv_pmos w=1u l=16u ; one pair finger
 xs_ready_reset ready_delay pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; empties the delay node in PD
-xc_ready ready_delay vss cap_cmim w=24u l=24u ; 0.86 pF, ready after the lines have settled
+xc_ready ready_delay vss cap_cmim w=20u l=20u ; 0.6 pF, ready after the lines have settled
 
 * Schmitt trigger on the delay node, then an inverter
 xm_schmitt_n1 schmitt_n ready_delay vss vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS leaks least
