@@ -32,12 +32,13 @@ xc_source_mirror vdd source_reference cap_cmim w=30u l=30u ; 1.4 pF against the 
 * source cascode, at the density of its replica
 xm_source_cascode ce source_cascode_gate source_drain vdd sg13_lv_pmos w=1.5u l=0.5u ng=10 ; ten times the replica's finger density, narrow against leakage
 
-* source cascode bias: 0.7 of the bias current through 5.1 bias resistors (7.4 kT/q) under
-* the replica, and the denser cascode leaves the mirror about 5 kT/q of drain voltage at
-* every corner, where a few millivolts of replica mismatch move its current little
-xr_source_bias stage_supply source_bias_middle vss rhigh w=0.5u l=250u b=214
-xm_source_bias_replica source_cascode source_cascode source_bias_middle vdd sg13_lv_pmos w=0.6u l=0.5u ng=4
-xc_source_cascode vdd source_cascode cap_cmim w=20u l=20u ; 0.6 pF against the cascode gate charge
+* source cascode bias: 1.4 bias currents through 2.6 bias resistors (7.4 kT/q) under the
+* replica, and the denser cascode leaves the mirror about 5 kT/q of drain voltage at every
+* corner, where a few millivolts of replica mismatch move its current little. The resistor
+* is kept short because its own capacitance to the substrate sets how fast this line settles.
+xr_source_bias stage_supply source_bias_middle vss rhigh w=0.5u l=250u b=107
+xm_source_bias_replica source_cascode source_cascode source_bias_middle vdd sg13_lv_pmos w=1.2u l=0.5u ng=8
+xc_source_cascode vdd source_cascode cap_cmim w=8u l=8u ; 0.1 pF, as on the sink side
 
 * source cascode gate: bias line during a packet, VDD otherwise
 xs_source_on source_cascode src source_cascode_gate vss sg13_lv_nmos w=0.3u l=0.13u
@@ -73,9 +74,9 @@ xs_sink_foot sink_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; stops the output
 xm_sink_cascode ce sink_cascode_gate sink_drain vss sg13_lv_nmos w=1.5u l=0.13u ng=10 ; ten times the replica's finger density, short and narrow against leakage
 
 * sink cascode bias: the same resistor and current under the replica
-xm_sink_bias_replica sink_cascode sink_cascode sink_bias_middle vss sg13_lv_nmos w=0.6u l=0.13u ng=4
-xr_sink_bias sink_bias_middle vss vss rhigh w=0.5u l=250u b=214
-xc_sink_cascode sink_cascode vss cap_cmim w=20u l=20u ; 0.6 pF against the cascode gate charge
+xm_sink_bias_replica sink_cascode sink_cascode sink_bias_middle vss sg13_lv_nmos w=1.2u l=0.13u ng=8
+xr_sink_bias sink_bias_middle vss vss rhigh w=0.5u l=250u b=107
+xc_sink_cascode sink_cascode vss cap_cmim w=8u l=8u ; 0.1 pF, a few times the cascode gate, and settles through the replica resistor within 100 us
 
 * sink cascode gate: bias line during a packet, VSS otherwise
 xs_sink_on sink_cascode snk_b sink_cascode_gate vdd sg13_lv_pmos w=0.3u l=0.13u
