@@ -4,13 +4,13 @@
 * beta multiplier, 1:8 PMOS pair with its well at VDD, so I R = kT/q ln 8
 xm_pair_diode bias_p bias_p vdd vdd sg13_lv_pmos w=4u l=16u ng=4 ; 64 um2, 0.29 mV sigma of the pair
 xm_pair_wide bias_n bias_p bias_r vdd sg13_lv_pmos w=32u l=16u ng=32 ; 8 diode fingers
-xr_bias vdd bias_r vss rhigh w=0.5u l=250u b=41 ; about 29 MOhm for 1.6 nA at 27 C, for a fast start-up
+xr_bias vdd bias_r vss rhigh w=0.5u l=250u b=42 ; about 30 MOhm for 1.6 nA at 27 C, for a fast start-up
 xm_mirror_diode bias_n bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; 10/2 um thick-oxide fingers, 200 um2, saturated as a diode
 xm_mirror_out bias_p bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; matches the diode
 
 * reference and cascode branches, copies of a multiplier branch
 xm_source_reference source_reference bias_n vss vss sg13_hv_nmos w=90u l=2u ng=9 ; 0.9 diodes, sets the source packet
-xm_sink_reference sink_reference bias_n vss vss sg13_hv_nmos w=180u l=2u ng=18 ; 1.8 diodes, for the 1:10 sink mirror
+xm_sink_reference sink_reference bias_n vss vss sg13_hv_nmos w=170u l=2u ng=17 ; 1.7 diodes, for the 1:10 sink mirror
 xm_source_cascode source_cascode bias_n vss vss sg13_hv_nmos w=140u l=2u ng=14 ; 1.4 diodes, 2.2 nA into the replica resistor
 xm_sink_cascode sink_cascode bias_p vdd vdd sg13_lv_pmos w=6u l=16u ng=6 ; six pair fingers, 2.2 nA
 

@@ -44,8 +44,8 @@ xc_source_cascode vdd source_cascode cap_cmim w=8u l=8u ; 0.1 pF, as on the sink
 xs_source_on source_cascode src source_cascode_gate vss sg13_lv_nmos w=0.3u l=0.13u
 xs_source_off source_cascode_gate src vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* cancel the kick of the output drain on the source line
-xc_source_cancel src source_reference cap_cmim w=2.47u l=2.47u ; 9 fF, sized on the typical corner
+* cancel the kick of the output drain on the source line with overlap of the same kind
+xm_source_cancel src source_reference src vdd sg13_lv_pmos w=14.55u l=0.13u ng=97 ; its overlap, swung by VDD, matches the output drain overlap swung by 4.7 kT/q at code 9
 
 * sink trim, (32 + code) / (47 - code) from 0.15/20 um PMOS fingers
 xm_sink_trim_diode sink_reference sink_reference stage_supply vdd sg13_lv_pmos w=4.8u l=20u ng=32 ; 32 units, 96 um2
@@ -82,8 +82,8 @@ xc_sink_cascode sink_cascode vss cap_cmim w=8u l=8u ; 0.1 pF, a few times the ca
 xs_sink_on sink_cascode snk_b sink_cascode_gate vdd sg13_lv_pmos w=0.3u l=0.13u
 xs_sink_off sink_cascode_gate snk_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* cancel the kick of the output drain on the sink line
-xc_sink_cancel sink_trim_out snk_b cap_cmim w=3.68u l=3.68u ; 20 fF, sized on the typical corner
+* cancel the kick of the output drain on the sink line with overlap of the same kind
+xm_sink_cancel snk_b sink_trim_out snk_b vss sg13_hv_nmos w=44u l=0.45u ng=4 ; as on the source side, sized on the typical corner
 
 * wire estimates
 cw_stage_supply stage_supply vss 2f
