@@ -45,7 +45,7 @@ xs_source_on source_cascode src source_cascode_gate vss sg13_lv_nmos w=0.3u l=0.
 xs_source_off source_cascode_gate src vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * cancel the kick of the output drain on the source line with overlap of the same kind
-xm_source_cancel src source_reference src vdd sg13_lv_pmos w=14.55u l=0.13u ng=97 ; its overlap, swung by VDD, matches the output drain overlap swung by 4.7 kT/q at code 9
+xm_source_cancel src source_reference src vdd sg13_lv_pmos w=13.5u l=0.13u ng=90 ; its overlap, swung by VDD, matches the output drain overlap swung by 4.7 kT/q at code 9
 
 * sink trim, (32 + code) / (47 - code) from 0.15/20 um PMOS fingers
 xm_sink_trim_diode sink_reference sink_reference stage_supply vdd sg13_lv_pmos w=4.8u l=20u ng=32 ; 32 units, 96 um2
@@ -65,11 +65,11 @@ xs_sink_to_output2 sink_branch2 trim_n2 sink_trim_out vss sg13_lv_nmos w=0.15u l
 xs_sink_to_diode3 sink_reference trim_n3 sink_branch3 vdd sg13_lv_pmos w=0.5u l=0.13u
 xs_sink_to_output3 sink_branch3 trim_n3 sink_trim_out vss sg13_lv_nmos w=0.15u l=0.13u
 
-* sink mirror, 1:10 from 10/5 um thick-oxide NMOS fingers. A thin-oxide NMOS of this length
+* sink mirror, 1:10.25 from 10/5 um thick-oxide NMOS fingers. A thin-oxide NMOS of this length
 * sits below 80 mV of gate voltage at these currents, so as a diode it leaves saturation.
 * The output's own gate carries the line, so no capacitor slows it after PD.
 xm_sink_diode sink_trim_out sink_trim_out vss vss sg13_hv_nmos w=40u l=5u ng=4 ; 200 um2, 0.5 mV sigma
-xm_sink_output sink_drain sink_trim_out sink_foot vss sg13_hv_nmos w=400u l=5u ng=40 ; 10 diodes
+xm_sink_output sink_drain sink_trim_out sink_foot vss sg13_hv_nmos w=410u l=5u ng=41 ; 10.25 diodes, which centres the sink code range at 37 C
 xs_sink_foot sink_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; stops the output in PD
 xm_sink_cascode ce sink_cascode_gate sink_drain vss sg13_lv_nmos w=1.5u l=0.13u ng=10 ; ten times the replica's finger density, short and narrow against leakage
 
@@ -83,7 +83,7 @@ xs_sink_on sink_cascode snk_b sink_cascode_gate vdd sg13_lv_pmos w=0.3u l=0.13u
 xs_sink_off sink_cascode_gate snk_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * cancel the kick of the output drain on the sink line with overlap of the same kind
-xm_sink_cancel snk_b sink_trim_out snk_b vss sg13_hv_nmos w=44u l=0.45u ng=4 ; as on the source side, sized on the typical corner
+xm_sink_cancel snk_b sink_trim_out snk_b vss sg13_hv_nmos w=40u l=0.45u ng=4 ; as on the source side, sized on the typical corner
 
 * wire estimates
 cw_stage_supply stage_supply vss 2f
