@@ -83,7 +83,7 @@ xs_sink_on sink_cascode snk_b sink_cascode_gate vdd sg13_lv_pmos w=0.3u l=0.13u
 xs_sink_off sink_cascode_gate snk_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * cancel the kick of the output drain on the sink line with overlap of the same kind
-xm_sink_cancel snk_b sink_trim_out snk_b vss sg13_hv_nmos w=40u l=0.45u ng=4 ; as on the source side, sized on the typical corner
+xm_sink_cancel snk_b sink_trim_out snk_b vss sg13_hv_nmos w=42u l=0.45u ng=4 ; as on the source side, sized on the typical corner
 
 * wire estimates
 cw_stage_supply stage_supply vss 2f
