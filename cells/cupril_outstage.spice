@@ -29,10 +29,10 @@ xs_source_to_output2 source_extra2 trim_p2 source_drain vss sg13_lv_nmos w=0.15u
 xs_source_to_output3 source_extra3 trim_p3 source_drain vss sg13_lv_nmos w=0.15u l=0.13u
 xc_source_mirror vdd source_reference cap_cmim w=30u l=30u ; 1.4 pF against the kick
 
-* source cascode, at the density of its replica
+* source cascode
 xm_source_cascode ce source_cascode_gate source_drain vdd sg13_lv_pmos w=1.5u l=0.5u ng=10 ; ten times the replica's finger density, narrow against leakage
 
-* source cascode bias: 1.4 bias currents through 2.6 bias resistors (7.4 kT/q) under the
+* source cascode bias: 1.4 bias currents through 2.5 bias resistors (7.3 kT/q) under the
 * replica, and the denser cascode leaves the mirror about 5 kT/q of drain voltage at every
 * corner, where a few millivolts of replica mismatch move its current little. The resistor
 * is kept short because its own capacitance to the substrate sets how fast this line settles.
@@ -45,7 +45,7 @@ xs_source_on source_cascode src source_cascode_gate vss sg13_lv_nmos w=0.3u l=0.
 xs_source_off source_cascode_gate src vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * cancel the kick of the output drain on the source line with overlap of the same kind
-xm_source_cancel src source_reference src vdd sg13_lv_pmos w=13.5u l=0.13u ng=90 ; its overlap, swung by VDD, matches the output drain overlap swung by 4.7 kT/q at code 9
+xm_source_cancel src source_reference src vdd sg13_lv_pmos w=13.5u l=0.13u ng=90 ; its overlap, swung by VDD, matches the output drain overlap swung by 5 kT/q at code 9
 
 * sink trim, (32 + code) / (47 - code) from 0.15/20 um PMOS fingers
 xm_sink_trim_diode sink_reference sink_reference stage_supply vdd sg13_lv_pmos w=4.8u l=20u ng=32 ; 32 units, 96 um2
@@ -73,7 +73,7 @@ xm_sink_output sink_drain sink_trim_out sink_foot vss sg13_hv_nmos w=410u l=5u n
 xs_sink_foot sink_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; stops the output in PD
 xm_sink_cascode ce sink_cascode_gate sink_drain vss sg13_lv_nmos w=1.5u l=0.13u ng=10 ; ten times the replica's finger density, short and narrow against leakage
 
-* sink cascode bias: the same resistor and current under the replica
+* sink cascode bias: 1.5 bias currents through the same resistor under the replica
 xm_sink_bias_replica sink_cascode sink_cascode sink_bias_middle vss sg13_lv_nmos w=1.2u l=0.13u ng=8
 xr_sink_bias sink_bias_middle vss vss rhigh w=0.5u l=250u b=107
 xc_sink_cascode sink_cascode vss cap_cmim w=8u l=8u ; 0.1 pF, a few times the cascode gate, and settles through the replica resistor within 100 us
