@@ -10,9 +10,9 @@ xm_mirror_out bias_p bias_n vss vss sg13_hv_nmos w=100u l=2u ng=10 ; matches the
 
 * reference and cascode branches, copies of a multiplier branch
 xm_source_reference source_reference bias_n vss vss sg13_hv_nmos w=90u l=2u ng=9 ; 0.9 diodes, sets the source packet
-xm_sink_reference sink_reference bias_n vss vss sg13_hv_nmos w=170u l=2u ng=17 ; 1.7 diodes, for the 1:10 sink mirror
+xm_sink_reference sink_reference bias_n vss vss sg13_hv_nmos w=170u l=2u ng=17 ; 1.7 diodes, for the 1:10.25 sink mirror
 xm_source_cascode source_cascode bias_n vss vss sg13_hv_nmos w=140u l=2u ng=14 ; 1.4 diodes, 2.2 nA into the replica resistor
-xm_sink_cascode sink_cascode bias_p vdd vdd sg13_lv_pmos w=6u l=16u ng=6 ; six pair fingers, 2.2 nA
+xm_sink_cascode sink_cascode bias_p vdd vdd sg13_lv_pmos w=6u l=16u ng=6 ; six pair fingers, 2.4 nA
 
 * power-down pulls
 xs_pd_p bias_p pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; PMOS gates to VDD
