@@ -54,7 +54,8 @@ tran 0.5u 1.5m
 set release_plot = $curplot
 let iref = @n.xbias.xm_source_reference.nsg13_hv_nmos[ids]
 meas tran release_final avg iref from=1.45m to=1.5m
-meas tran ready_release when v(ready)=0.3 rise=1
+* last time ready was low, the end of the run if it never rose
+let ready_release = vecmax((v(ready) lt 0.3) * time)
 meas tran idd_idle avg i(vdd) from=1.45m to=1.5m
 meas tran idd_pd avg i(vdd) from=10u to=19u
 meas tran inject avg @n.xbias.xm_inject.nsg13_lv_pmos[ids] from=1.45m to=1.5m
@@ -67,7 +68,7 @@ save v(ready) i(vdd) @n.xbias.xm_source_reference.nsg13_hv_nmos[ids] @n.xbias.xm
 tran 0.5u 1.5m
 let iref = @n.xbias.xm_source_reference.nsg13_hv_nmos[ids]
 meas tran ramp_final avg iref from=1.45m to=1.5m
-meas tran ready_ramp when v(ready)=0.3 rise=1
+let ready_ramp = vecmax((v(ready) lt 0.3) * time)
 set ramp_final = $&ramp_final
 
 * Settle each run against the other run's final current, so that a dead reference cannot pass.
