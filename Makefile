@@ -25,10 +25,12 @@ loop: requirements cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner typical
 
 # Drawn cells, from the layout scripts
-layout: build/gds/cupril_dbamp.gds build/lvs/cupril_dbamp.spice
+DRAWN := cupril_dbamp cupril_outstage
 
-build/gds/cupril_dbamp.gds: layout/cupril_dbamp.py layout/sg13g2.py cells/cupril_dbamp.spice
-	$(PYTHON_EXE) layout/cupril_dbamp.py $@
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
+
+build/gds/%.gds: layout/%.py layout/sg13g2.py cells/%.spice
+	$(PYTHON_EXE) layout/$*.py $@
 
 # Drop the estimated wire loads for LVS, because the drawn wiring replaces them
 build/lvs/%.spice: cells/%.spice

@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
           "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
           "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
+          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "ThickGateOx": (44, 0)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
@@ -100,8 +100,8 @@ class Drawing:
     def mos(self, name, model, w, l, ng, nets, x, y):
         """A MOS with its active's lower left corner at (x, y), nets holding d, g and s.
         Its gates join in a poly bar above the active. Strips alternate s, d, s from the left."""
-        cell = self.layout.create_cell("pmos" if "pmos" in model else "nmos", "SG13_dev",
-                                       {"w": microns(w), "l": microns(l), "ng": ng})
+        kind = ("pmos" if "pmos" in model else "nmos") + ("HV" if "_hv_" in model else "")
+        cell = self.layout.create_cell(kind, "SG13_dev", {"w": microns(w), "l": microns(l), "ng": ng})
         active = cell.dbbox_per_layer(self.index["Activ"])
         core = active + cell.dbbox_per_layer(self.index["GatPoly"])
         dx = x - core.left
@@ -134,6 +134,21 @@ class Drawing:
         self.square("Via1", x + 0.5, y + 0.5, CUT)
         return Device(name, db.DBox(x, y, x + 1, y + 1), [(net, x + 0.5, y + 0.5)])
 
+    def rhigh(self, name, w, l, bends, nets, x, y):
+        """A serpentine rhigh, nets holding its two ends. An end contact at the bottom is taken down
+        to the channel under the row, one at the top up to the channel over it."""
+        cell = self.layout.create_cell("rhigh", "SG13_dev", {"w": microns(w), "l": microns(l), "b": int(bends)})
+        extent = cell.dbbox()
+        dx, dy = x - extent.left, y - extent.bottom
+        self.place(cell, dx, dy)
+        middle = extent.center().y
+        below, above = [], []
+        for net, (left, bottom, right, top) in zip(nets, self.boxes(cell, "Metal1")):
+            cx, cy = snap((left + right) / 2 + dx), snap((bottom + top) / 2 + dy)
+            self.square("Via1", cx, cy, CUT)
+            (below if cy < middle + dy else above).append((net, cx, cy))
+        return Device(name, db.DBox(x, y, x + extent.width(), y + extent.height()), below, above)
+
     def cmim(self, name, w, l, nets, x, y):
         """A MIM, nets holding plus (top plate) and minus. The bottom plate goes down through a Metal5 tab
         at its lower left corner, the top plate through a TopMetal1 tab to a stack on its right."""
@@ -149,8 +164,10 @@ class Drawing:
         return Device(name, bbox, [(nets["plus"], plus_x, plus_y), (nets["minus"], minus_x, minus_y)], blocks_metal4=True)
 
     # Place rows
-    def row(self, name, entries, well):
-        """Draw a row into its own cell, left to right, each entry a function (drawing, x) -> Device."""
+    def row(self, name, entries, well, tie=None, thick=False):
+        """Draw a row into its own cell, left to right, each entry a function (drawing, x) -> Device.
+        A tie names the net of a tap strip drawn along the top of the row's transistors, and a thick
+        row gets one ThickGateOx region over all of them."""
         # Prefix the row's cell name, because a row named like a PCell (nmos, pmos) merges with it in the GDS
         self.target = self.layout.create_cell("row_" + name)
         devices, x = [], 0.0
@@ -158,12 +175,36 @@ class Drawing:
             device = entry(self, x)
             devices.append(device)
             x = snap(device.bbox.right + GAP)
+        inside = [d.bbox for d in devices if not d.blocks_metal4]
+        left, right = min(b.left for b in inside), max(b.right for b in inside)
+        top = max(b.top for b in inside)
+        well_top, oxide_top, reach = top - 0.55 + 0.31, top + 0.3, 1.0 if tie else 0.0
+        if tie:
+            strip = self.strip(tie, well, left, right, snap(top + 0.4), devices)
+            well_top, oxide_top = strip.bbox.top + 0.31, strip.bbox.top + 0.62
+            devices.append(strip)
+        if thick:
+            self.box("ThickGateOx", left - reach - 0.62, -0.62, right + reach + 0.62, oxide_top)
         if well:
-            inside = [d.bbox for d in devices if not d.blocks_metal4]
-            left, right = min(b.left for b in inside), max(b.right for b in inside)
-            self.box("NWell", left - 0.31, -0.31, right + 0.31, max(b.top for b in inside) - 0.55 + 0.31)
+            self.box("NWell", left - reach - 0.31, -0.31, right + reach + 0.31, well_top)
         row, self.target = Row(name, self.target, devices), self.top
         return row
+
+    def strip(self, net, well, left, right, y, devices):
+        """A tap strip over a row and a micron past its ends, taken up to Metal2 beyond both ends
+        and in the gaps between devices, clear of the gate stubs at the devices' centres."""
+        # An NWell tie narrower than 1 um leaves its nBuLay too narrow (NBL.a)
+        height = 1.0 if well else 0.4
+        self.place(self.layout.create_cell("ntap1" if well else "ptap1", "SG13_dev",
+                                           {"w": microns(snap(right - left + 2.0)), "l": microns(height)}), left - 1.0, y)
+        gaps = [(a.bbox.right + b.bbox.left) / 2 for a, b in zip(devices, devices[1:]) if left < a.bbox.right < right]
+        above = []
+        for spot in [left - 0.6, *gaps, right + 0.6]:
+            spot = snap(spot)
+            if not above or spot - above[-1][1] > 6.0 or spot == snap(right + 0.6):
+                self.square("Via1", spot, y + height / 2, CUT)
+                above.append((net, spot, y + height / 2))
+        return Device("tie", db.DBox(left - 1.0, y, right + 1.0, y + height), [], above)
 
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
