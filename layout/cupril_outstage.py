@@ -27,12 +27,14 @@ SINK_NMOS = ["xs_sink_to_output0", "xs_sink_to_output1", "xs_sink_to_output2", "
              "xs_sink_foot", "xm_sink_cascode", "xm_sink_bias_replica", "xs_sink_off"]
 SINK_PMOS = ["xs_sink_to_diode0", "xs_sink_to_diode1", "xs_sink_to_diode2", "xs_sink_to_diode3", "xs_sink_on"]
 SOURCE_PMOS = ["xs_stage_supply", "xs_source_off", "xm_source_cascode", "xm_source_bias_replica",
-               "xs_source_to_diode0", "xs_source_to_diode1", "xs_source_to_diode2", "xs_source_to_diode3"]
+               "xs_source_to_diode0", "xs_source_to_diode1", "xs_source_to_diode2", "xs_source_to_diode3",
+               "xm_source_cancel"]
+SINK_CANCEL = ["xm_sink_cancel"]
 SOURCE_NMOS = ["xs_source_to_output0", "xs_source_to_output1", "xs_source_to_output2", "xs_source_to_output3",
                "xs_source_on"]
 
 # Resistors and capacitors between the two paths, the sink's on the left
-PASSIVES = ["tap", "xr_sink_bias", "tap", "xc_sink_cascode", "tap", "xc_sink_cancel", "tap", "xc_source_cancel", "tap",
+PASSIVES = ["tap", "xr_sink_bias", "tap", "xc_sink_cascode", "tap",
             "xc_source_mirror", "tap", "xc_source_cascode", "tap", "xr_source_bias", "tap"]
 
 
@@ -188,6 +190,7 @@ def unit_rows(names, count, rail, aspect):
 def main(path):
     drawing = sg13g2.Drawing("cupril_outstage")
     plan = [(f"sink_mirror{k}", row, "vss", True) for k, row in enumerate(unit_rows(SINK_MIRROR, SINK_MIRROR_ROWS, "vss", 0.4))]
+    plan += [("sink_cancel", entries(SINK_CANCEL, "vss"), "vss", True)]
     plan += [("sink_nmos", entries(SINK_NMOS, "vss"), "vss", False), ("sink_pmos", entries(SINK_PMOS, "vdd"), "vdd", False)]
     plan += [(f"sink_trim{k}", row, "vdd", False) for k, row in enumerate(unit_rows(SINK_TRIM, SINK_TRIM_ROWS, "vdd", 1.6))]
     plan += [("passives", entries(PASSIVES, "vss"), None, False)]
