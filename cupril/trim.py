@@ -27,10 +27,10 @@ TRIM_TEMPERATURE = 37.0
 CALIBRATION_CURRENT = 15e-9
 VERIFICATION_CURRENT = 10e-9
 SETTLE_CLOCKS = 48
-COUNT_CLOCKS = 256
+COUNT_CLOCKS = 128
 PERIOD = 20e-6
 RELEASE = 95e-6
-READY_CLOCKS = 60
+READY_CLOCKS = 70
 
 
 class TrimError(RuntimeError):
@@ -221,7 +221,7 @@ def largest_current(waves, logic_rail, supply, ramp_start, rate, limit):
     return float(abs(current[beyond[0] - 1])), False
 
 
-def range_bench(backend, temperature, limit=20e-3, top=30e-9, clocks=300):
+def range_bench(backend, temperature, limit=20e-3, top=30e-9, clocks=150):
     code_p, code_n, _, _ = find_codes(backend)
     start = RELEASE + (READY_CLOCKS + SETTLE_CLOCKS) * PERIOD
     rate = (top - CALIBRATION_CURRENT) / (clocks * PERIOD)

@@ -5,39 +5,46 @@ Cupril holds RE at VREF with one-clock charge packets into CE, and the packet
 count is the output. Two floating-inverter sign detectors decide on every
 clock, two flip-flops register the decisions, and the output stage fires a
 source packet (I_P) or a sink packet (I_N) for exactly one clock. This page
-describes the changed plan for the output stage, the bias, the wake after
-power-down and the benches, as reviewed (doc/design_review.rst). The cells in
-cells/ are still the first cut, whose failures are listed in doc/failures.rst.
-Where the plan departs from the first cut, the departure and its reason are
-given with it.
+describes the output stage, the bias, the wake after power-down and the
+benches as built. The review entries behind each change are in
+doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
 Output stage
 ------------
 
-Each path (source and sink) is a chain of three current mirrors fed by one
-reference branch of the bias.
+Each path is fed by a copy of the bias's NMOS mirror and ends in a cascode
+at CE. A packet is switched by the cascode gate (to VDD for the PMOS cascode,
+to VSS for the NMOS one), so no switch sits in series with CE.
 
-1. A PMOS ratio-trim stage. Its diode side holds 32 base units and binary
-   branches of 1, 2, 4 and 8 units, and a set trim bit removes that branch.
-   Its output side holds 32 base units and the same branches, and a set bit
-   adds the branch. The stage's gain is (32 + code) / (47 - code), so by
-   that formula every code step changes the packet current by 5.2% to 5.4% of itself, and the
-   span from code 0 to code 15 is 2.16:1 (0.68 to 1.47 of the value between
-   codes 7 and 8).
-2. A 1:20 mirror to the packet current (NMOS for the sink path; for the source
-   path, an NMOS 1:1 turning mirror followed by a PMOS 1:20 mirror).
-3. A cascode between the 1:20 mirror's output device and CE. A packet is
-   switched by the cascode gate (to VSS for the NMOS cascode, to VDD for the
-   PMOS one), so no switch sits in series with CE.
+1. The source path is one PMOS 1:20 mirror of 0.15/4 um fingers with the
+   trim built in. Its diode holds 32 fingers and binary branches of 1, 2, 4
+   and 8 fingers, and its output 640 fingers and branches of 20, 40, 80 and
+   160. A set trim bit takes its branch off the diode and switches the
+   matching branch onto the output, so the gain is
+   20 (32 + code) / (47 - code). Every code step changes the packet by 5.2%
+   to 5.4% of itself, and code 0 to code 15 spans 2.16:1. The line carries a
+   1.4 pF MIM against the kick.
+2. The sink path is a PMOS ratio trim of 0.15/20 um fingers with the same
+   32 + 15 units, (32 + code) / (47 - code), followed by a thick-oxide NMOS
+   mirror of 10/5 um fingers, 4 on the diode and 41 on the output. The
+   output's own gate carries the line, and no MIM slows it after power-down.
+3. Each cascode's bias is a replica diode standing on a short rhigh that
+   carries a copy of the bias current, so the mirror drain sits about 5 kT/q
+   from its rail at every corner. The cascode has ten times the replica's
+   finger density.
+4. An overlap device of the output's own type on each line, swung by the
+   packet's complement, cancels the charge that the output drain's overlap
+   puts on the line when a packet starts.
 
 Every mirror is built from identical unit fingers of one long device sized
 for matching (no stacks of minimum devices stand in for long ones), so a
 packet's sigma over mean under mismatch stays within the margin that the
-trim span leaves. Every ratio (trim weights, the 1:20 mirrors) is a count of such fingers with the same finger width on both sides,
+trim span leaves. Every ratio (trim weights and mirrors) is a count of
+such fingers with the same finger width on both sides,
 because one wide finger does not scale with its width in this kit: a single
 33 um PMOS finger at L = 16 um carries 0.37 of 33 one-micron fingers (an
 operating point at typical and 37 C, review entry G3). A binary
-trim branch is one device of 1, 2, 4 or 8 fingers, switched by a series
+trim branch is one device of its fingers, switched by a series
 device in its drain. The switch
 gates are driven directly by the TRIM pins at VDDL levels: an NMOS switch on
 the output side (on while the bit is set) and a PMOS switch on the diode side
@@ -46,8 +53,8 @@ the output side (on while the bit is set) and a PMOS switch on the diode side
 Gate lines and wake
 -------------------
 
-The gate line of each 1:20 mirror carries a MIM capacitor against the kick of
-the cascode switching, and each cascode bias line carries one against the
+The source line carries a MIM capacitor against the kick of the cascode
+switching, and each cascode bias line carries a small one against the
 cascode gate charge. Every line stays tied to its diode device at all times,
 in power-down too, so no switch sits between a line and its diode and no
 charge is held on a floating node. In power-down the bias stops and the

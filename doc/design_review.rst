@@ -367,3 +367,87 @@ that are not committed, and with hand figures.
      - Every branch with an NMOS mirror or reference sink has a power-down
        switch at its VDD end, and the 1:20 NMOS output a source switch.
      - pdcurrent bench (pd_current) once the stage is changed
+
+Review of the changed wake plan
+-------------------------------
+
+The output stage dropped the eight-fold refresh in favour of lines that stay
+tied to their diodes and a ``ready`` that waits for them (doc/architecture.rst,
+Gate lines and wake). A reviewer who was given only the specification and
+that plan worked the cases below on test circuits of their own with the
+kit's models, schematic level, with assumed sizes where the plan was silent
+(a 1:20 thick-oxide sink mirror with 1.4 pF on its line, a 0.4 pF ``ready``
+capacitor). Figures in the Failing case column are the reviewer's. Figures in
+the Fix column come from the stage as built, with ``signoff sim`` on the
+schematic at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Entry
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A drained 1:20 sink line (84 thick-oxide fingers, 1.4 pF MIM, 4.7 pF
+       of gate) reaches 0.5% of its current 2.42 ms after release at
+       typical and 3.37 ms at slow_cold, beyond the 96 clocks of wake_settle.
+     - serious
+     - The sink mirror is 1:10 on twice the reference current with no MIM,
+       so the output's own gate carries the line. The first ten packets
+       after a drained power-down are within 0.65%, 0.013% and 0.87% of the
+       settled burst at typical, slow_cold and fast_hot.
+     - wake_packets bench (wake_packets, every corner)
+   * - R2
+     - A ``ready`` delay from a fixed capacitor and a quarter of the bias
+       current comes 4.7 to 6.6 times too early for the sink line, and the
+       first sink packets carry almost no charge.
+     - serious
+     - The delay capacitor (0.6 pF) charges only once the start-up sense
+       node is full. ``ready`` comes 605 us, 1270 us and 466 us after release
+       at typical, slow_cold and fast_hot, after the lines have settled.
+       At ff, 60 C with wcs passives ``ready`` never rises (doc/failures.rst).
+     - wake_packets bench; open at the ff and wcs crossing
+   * - R3
+     - With ``ready`` late and packets at most once a clock, the loop cannot
+       make up |I_F| near 20 nA by clock 96 at slow_cold.
+     - serious
+     - Open. wake_settle is held at 1 nA, where the catch-up is short. The
+       recovery against faradaic current is to be recorded by the
+       wake_envelope target.
+     - open (signoff/pending, wake_envelope)
+   * - R4
+     - Packet charge depends on the pattern: a sink packet after idle
+       carried 25% more than the tenth of a train, through the output
+       drain's overlap.
+     - serious
+     - The mirror drain is held near 5 kT/q by a cascode replica over an
+       rhigh, and an overlap device of the output's own type, swung by the
+       packet's complement, cancels the rest. Kickback is within 0.5% at
+       typical and fast_hot and -2.10% on the sink path at slow_cold.
+     - outstage bench (outstage_kickback); open at slow_cold
+   * - R5
+     - An NMOS cascode switched off at its gate leaks 0.56 nA from CE at
+       fast_hot.
+     - moderate
+     - A 1.5 um, L = 0.13 um cascode cut the leak from 6.7 nA to 0.62 nA at
+       fast_hot. Gating the foot switch with the packet let the drain float
+       and raised the kick to 30%, so it was reverted. Open.
+     - outstage bench prints the idle CE leak
+   * - R6
+     - Long LV NMOS discharge switches leak more at fast_hot than the 0.5 nA
+       that charges the ``ready`` capacitor, so ``ready`` can stall.
+     - moderate
+     - The discharge switches are minimum-length. ``ready`` rises at every
+       corner, but not at ff, 60 C with wcs passives. Open.
+     - startup and wake_packets benches at fast_hot; the crossing run
+   * - R7
+     - The PMOS 1:20 diode sits at 82 mV of Vsg at fast_hot, so the ratio
+       rises to 21.1 and the fast corner needs a trim gain near the floor.
+     - minor
+     - The source trim is merged into the 1:20 mirror of 0.15/4 um fingers.
+       At 37 C the codes nearest 30 nA are 2 (source and sink) at fast_hot,
+       at the reach limit of two codes from either end.
+     - outstage bench (outstage_trim_reach)
