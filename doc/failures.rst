@@ -99,12 +99,13 @@ centre, or the input devices must grow to about 44 um2 each.
 Packet current under mismatch
 -----------------------------
 
-A 24-sample mismatch run of the output stage and bias at the typical corner,
-made by hand with the output-stage bench outside the sign-off (no row or
-committed deck repeats it yet), gave 33.6 nA with a sigma of 19.7 nA on the source path, far beyond the trim
-span. The short-channel NMOS stacks of the turning mirror, the sink stage and
-the bias mirror carry most of it. A larger turning mirror lost its operating
-point on 3 of 16 codes at slow_cold and was reverted. This is open.
+A 24-sample mismatch run of the first cut's output stage and bias at the
+typical corner, made by hand outside the sign-off, gave 33.6 nA with a sigma
+of 19.7 nA on the source path, far beyond the trim span. The short-channel
+NMOS stacks of the turning mirror, the sink stage and the bias mirror carried
+most of it. The unit-finger stage replaced them, and the mismatch bench
+(rows packet_mismatch_source and packet_mismatch_sink, 16 samples at
+typical) now gives the figures in Packet mismatch on the sink path.
 
 Loop transients stop at a detector decision
 -------------------------------------------
@@ -175,13 +176,156 @@ currents 30.0 nA and 28.2 nA at code 9, largest step 5.55%, start-up settling
 241 us, and the first sink packet after a drained power-down 82% short, so
 the changed stage is not finished either.
 
+Drain kick on the packet lines
+------------------------------
+
+The output drain of each 1:N mirror swung 0.2 to 0.25 V at every packet, and
+its overlap (about 0.25 fF/um over 800 um of thick-oxide width, which the
+kit's reported cgd leaves out) put the charge on the line. The sink packet
+moved by 8.8% and the source packet by 4.8%. The mirror drain is now held near
+5 kT/q by a cascode replica standing on an rhigh that carries a copy of the
+bias current, and an overlap device of the output's own type on each line,
+swung by the packet's complement, cancels the rest. A MIM canceller tracked
+worse over the capacitor corners (+2.1% to -1.4% on the sink path at the
+three corners, and 2.1% to 2.5% at typical and fast_hot in a later run of
+the outstage bench), and with no canceller at all the kickback was 9.4% to
+11.2%. The sink path still moves by -2.10% at slow_cold, so
+outstage_kickback is open there.
+
+Cascode replica on a thick-oxide unit
+-------------------------------------
+
+The sink cascode's replica first stood on a thick-oxide mirror unit, which set
+the mirror drain at 0.25 V and left the cascode no headroom at CE = 0.2 V
+(compliance -7.6%). The replica now stands on an rhigh carrying a copy of the
+bias current, which gives a drain voltage proportional to temperature. The
+first rhigh (27,000 um2, about 150 MOhm) set a distributed RC with its own
+substrate capacitance, and the bias lines took 400 us to settle, so the first
+sink packet was 5% short. Half the resistor at twice the current fixed it.
+
+Sink line too slow after power-down
+-----------------------------------
+
+A 1:20 sink mirror with a 1.4 pF MIM and 4.5 pF of output gate settled in
+about 1.8 ms at 0.8 to 1.2 nA, beyond the wake window, and code 0 was still
+moving at the end of the output-stage bench (a 9.5% trim step). The sink
+mirror is now 1:10 on twice the reference current with no MIM, so the output
+gate alone carries the line.
+
+Ready before the lines
+----------------------
+
+``ready`` first came at 316 us to 425 us after release while the lines needed
+about 700 us, and the first sink packet was 23% short. The delay capacitor
+(0.6 pF) is now charged only once the start-up sense node is full. In the
+crossing run at ff, 60 C with wcs passives ``ready`` never rose and the stage
+and bias drew 944 nA, with the Schmitt trigger apparently held near its
+threshold by leakage on the delay node against its single-finger charging
+current (review entry R6). This is open.
+
+Bias start-up slower than 200 us
+--------------------------------
+
+The beta multiplier overshoots about thirteen times after release and relaxes
+with a time constant near 115 us, set by about 1.6 pF on bias_n at 1 nA.
+Running the core at 1.6 nA with scaled copies brought the settling to 183 us
+at typical, and doubling the cascode copy then pushed it back to 237 us
+(331 us at slow_cold, 196.5 us at fast_hot). The first cut's bias met the row
+with stacks of minimum devices, which the unit-finger bias replaced. This is
+open.
+
+Packet mismatch on the sink path
+--------------------------------
+
+A minimum cascode replica (22 mV of sigma) left the sink mirror only 3.4 kT/q
+of drain voltage, and the sink packet's sigma over mean was 9%. An 8-finger
+replica and a cascode of ten times its finger density, with the drain near
+5 kT/q, brought it to 4.24% over 16 samples at typical, against 3%. The source
+path is at 2.38%. This is open.
+
+CE leakage through the off cascode
+----------------------------------
+
+A 3.75 um, L = 0.2 um thin-oxide NMOS cascode conducted 6.7 nA from CE at
+fast_hot with its gate at VSS. A 1.5 um, L = 0.13 um cascode brings it to
+0.62 nA, still a leak against 1 nA of faradaic current (review entry R5).
+Gating the foot switch with the packet too let the drain and foot float
+between packets, and the kick grew to 30%, so that was reverted. This is open.
+
+Bench traps in the output-stage benches
+---------------------------------------
+
+A parameter in braces inside a subcircuit's MIM size (``w={x}u``) was read as
+metres and gave a 1 m2 capacitor, which froze the lines. Saves are lost after
+``reset`` once ``alterparam`` has been used, so the start-up bench issues them
+again. A CE coupled through a capacitor floated in the power-down operating
+point and the sink packet read 5 nA, so every outstage run forces CE.
+
+Latch restructures that did not converge
+----------------------------------------
+
+Feeding the detectors' latch from VDD through a PMOS switch, in place of the
+floating reservoir top, removed its self-timing: the latch inputs, whose
+sources sit at VDD and whose gates start at VREF, were already on at
+fast_hot (decision at 48 ns, kickback 0.60 mV, source edge at -3.875 mV) and
+never turned on at slow_cold (14 decision errors). A stronger tail on the
+floating top, NMOS keepers on the latch outputs and latch-output clears gated
+by the pre-amplifier outputs either left the latch undecided or drew up to
+4.6 pJ a clock at fast_hot. On the detector bench with the shared options
+(three corners at three supplies) the first cut stopped in 6 of 9 runs and
+the two best restructures in 5 and 6 of 9, so none was kept. The runs were
+schematic, in decks outside the project. Diagnostic 1 GOhm resistors on the
+latch nodes let stopping runs finish, which points at the floating latch
+nodes. A stop comes when a latch starts to regenerate inside a step of
+100 ns or more, often hundreds of nanoseconds after the edge at the slow
+corners.
+
+Breakpoints through the decision window
+---------------------------------------
+
+The bench drivers now place simulator breakpoints from 0 to 2 us after each
+falling CLK edge (five 1 mV pulses into resistors, which drive nothing), so
+that the steps stay short while the detectors decide. In 2.5 ms probe runs of
+the whole macro (release at 15 us, shared options, 1 us steps at most,
+schematic) 7 of 9 runs at +10 nA, -10 nA and +1 nA over the three corners
+finished, against 1 of 3 at +10 nA without them, at 0.68 to 0.80 s of CPU a
+clock counted from release. The run at +1 nA and typical still stopped at
+990 us, 144 ns after a falling edge, and the run at -10 nA and fast_hot at
+540 us, at a rising edge three clocks after ``ready`` where the first sink
+packet starts. Maximum order 2 or trapezoidal integration stopped at the same
+points. With the two kick-cancelling overlap devices removed (their source and
+drain are tied together) the -10 nA fast_hot run finished, and the +1 nA
+typical run went on to 2.11 ms, so those devices take part in the stop at the
+packet edge, but without them the kickback is about 10%. They are kept, and
+the stop stays open.
+
+Detector sink edge at ff with wcs passives
+------------------------------------------
+
+At ff, 60 C and 0.7 V with wcs resistors and capacitors the sink threshold
+of the detector bench was 3.875 mV against the 3.7 mV bound. The sink edge
+spans 2.125 mV (slow_cold) to 3.875 mV over corners and crossings, against a
+1.9 mV window, so a narrower width ratio would put slow_cold under 1.8 mV.
+This is open.
+
+Layout: tap strip on the end gates
+----------------------------------
+
+LVS of the output stage first reported trim_p0, trim_n3, vdd and vss as one
+net. The end via of a row's tap strip sat on the gate stub of a 0.87 um switch
+at each row end. The strip now reaches 1 um past the row, with its end vias
+beyond the devices. Its NWell strip was 0.4 um tall, which left the nBuLay
+too narrow for NBL.a, and is now 1 um. Neighbouring MIMs' TopMetal1 ended up
+1.3 um apart against the 1.64 um minimum (TM1.b), so a tap sits between MIMs.
+
 Rows still open
 ---------------
 
 Every specification row in signoff/pending is listed here with its best
-figure and the attempts behind it. Figures come from the clean-clone CI run
-of commit a2a2ecb (the first cut's cells, schematic) unless a row says
-otherwise.
+figure and the attempts behind it. Figures come from a local
+``signoff run signoff/cupril.toml`` of this tree (unit-finger output stage and
+bias, the first cut's detectors, decision breakpoints in the drivers,
+schematic) unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -190,36 +334,55 @@ otherwise.
    * - Row
      - Best figure
      - Attempts
-   * - function_corners
-     - 0.993 at typical, 0.584 at fast_hot; slow_cold has no operating
-       point
-     - Convergence attempts 1 to 3 below.
+   * - function_typical, function_corners, decimator_replay
+     - function_typical -0.65% and the replay 0 of 85 in the CI run of
+       a2a2ecb (first-cut cells, 0.1 us steps, reltol 1e-4, 7.4 s a clock);
+       now the loop stops at 1.01 ms (fast_hot), 1.75 ms (typical) and
+       6.39 ms (slow_cold)
+     - Convergence attempts 1 to 5 below.
    * - re_offset
-     - 5 of 48 mismatch samples reach their last clock: -0.2 to 3.8 mV at
-       typical, 2.7 to 11.4 mV at fast_hot, none at slow_cold
-     - Convergence attempts 1 to 3 below. No drawn core exists, so no
-       extracted figure.
-   * - re_ripple, wake_settle, loop_stability, loop_chatter
-     - none: the transients stop at 96 us (slow_cold), 105 us (fast_hot)
-       and 128 us (typical), before the rows' clocks
-     - Convergence attempts 1 to 3 below.
-   * - power_active
-     - none: the transient stops at 128 us at typical
-     - Convergence attempts 1 to 3 below.
+     - 28 of 48 mismatch samples reach their last clock; no extracted core
+       in the loop
+     - Convergence attempts 1 to 5 below.
+   * - re_ripple, loop_chatter, loop_stability
+     - ripple 1.80 mV (slow_cold) and 1.47 mV (fast_hot); sink share 0%;
+       step settling 18 clocks (slow_cold) and 49 clocks (fast_hot, against
+       48); the typical runs stop at 1.81 ms
+     - Convergence attempts 1 to 5 below. The settling at fast_hot is not
+       analysed yet.
+   * - wake_settle, power_active
+     - none: the runs stop before their windows
+     - Convergence attempts 1 to 5 below.
    * - range_source, range_sink, gain_trimmed
-     - none: the calibration loop runs stop between 106 us and 620 us, so
-       no code is searched
-     - Convergence attempts 1 to 3 below.
-   * - decimator_replay
-     - 0 at typical (85 of 85) and fast_hot (51 of 51); slow_cold has no
-       operating point
-     - The replay fix is in place (see Decimator replay one packet short at
-       fast_hot); the slow_cold count waits on the convergence fix.
+     - none: the calibration runs stop (2.45 ms at typical)
+     - Convergence attempts 1 to 5 below.
+   * - bias_startup
+     - 196.5 us at fast_hot; 237 us at typical and 331 us at slow_cold
+     - The core at 1.6 nA with scaled copies gave 183 us at typical; a
+       doubled cascode copy pushed it to 237 us (Bias start-up slower than
+       200 us). The first cut met the row with stacks of minimum devices.
+   * - outstage_kickback
+     - -2.10% on the sink path at slow_cold
+     - MIM cancellers (2.1% to 2.5%), none (9.4% to 11.2%), overlap devices
+       of the output's own type (met at typical and fast_hot). The first
+       cut's stage met the row but failed after a long power-down.
+   * - packet_mismatch_sink
+     - 0.042 at typical (source 0.024)
+     - 9% with a minimum replica, 4.24% with an 8-finger replica and a
+       denser cascode (Packet mismatch on the sink path).
    * - detector_band_mismatch
-     - 0.125 mV in sample 9 at typical; 7 of 16 samples under 1.8 mV
-     - One design measured (ratioed inverters with 32 um2 NMOS and 8 um2
-       PMOS inputs). The sizing that the band needs is in the design review
-       (entry D1); no second design has been measured yet.
+     - 0.625 mV in the third design; 0.125 mV in the cells as committed
+     - The committed cell (8/4 um NMOS, 4/2 um PMOS, 1/1 um latch inputs):
+       0.125 mV, 7 of 16 samples out. Inverters grown to 24/12 and 12/6 um:
+       0.125 mV, 10 of 16 out, because the pre-amplifier's gain fell and the
+       latch's own offset took over. Longer inverters (8/16 and 4/8 um) with
+       2/2 um latch inputs: 0.625 mV, 5 of 16 out. The latch input pair,
+       divided by a pre-amplifier gain near 4, carries much of the offset;
+       the band must come from one comparator whose offset moves only its
+       centre.
+   * - detector_decisions (extracted, signoff/dbamp.toml)
+     - 14 wrong decisions at slow_cold and 12 at fast_hot, none at typical
+     - One drawn version; the schematic makes none at every corner.
    * - noise, model_agreement
      - none: the real-number model is not written
      - none
@@ -227,17 +390,25 @@ otherwise.
 The convergence attempts, all at the whole macro:
 
 1. The first cut with 0.5 us output steps, 1 us at most, reltol 1e-3 and
-   rshunt = 1e13 stops a few hundred nanoseconds after a falling CLK edge
-   (see Loop transients stop at a detector decision). Looser current and
-   charge tolerances stopped it earlier, and itl4 = 100 did not help.
-2. The first cut with 0.1 us steps, reltol 1e-4 and chgtol 1e-16 finishes
+   rshunt = 1e13 stopped a few hundred nanoseconds after a falling CLK edge.
+   Looser current and charge tolerances stopped it earlier, and itl4 = 100
+   did not help.
+2. The first cut with 0.1 us steps, reltol 1e-4 and chgtol 1e-16 finished
    the loop bench at typical and fast_hot, at 7.37 s and 6.99 s of CPU a
-   clock, too slow for the other loop benches within CI's time. Its
-   operating point fails at slow_cold.
-3. A changed output stage and bias with no rshunt and no held node, started
-   from the power-down operating point, converge at every corner but still
-   stop during a detector decision, whatever the tolerances and steps (see
-   Changed packet path with the first cut's detectors).
+   clock, too slow for the other loop benches within CI's time.
+3. The unit-finger output stage and bias with no rshunt and no held node,
+   started from the power-down operating point, converge in their operating
+   point at every corner, but the transient still stops during detector
+   decisions, with maximum order 2, trapezoidal integration, reltol 1e-4 or
+   0.2 us steps alike.
+4. Latch restructures of the detectors (Latch restructures that did not
+   converge) stopped as often as the first cut.
+5. Breakpoints through the decision window (Breakpoints through the
+   decision window) let 7 of 9 probe runs finish, and in the sign-off run 28
+   of 48 offset samples and two of three ripple and step runs, at 0.86 to
+   1.11 s of CPU a clock.
 
-The common cause is the detectors' latch, whose floating nodes regenerate
-with no DC path. The rows stay open until the detectors are restructured.
+The common cause is the detectors' latch, whose floating nodes start to
+regenerate inside long steps, with the kick-cancelling overlap devices of the
+output stage taking part at packet edges. The rows stay open until the
+detectors are restructured with a DC path on every latch node.

@@ -34,51 +34,55 @@ integrates the packets against the faradaic current.
 
 ## Results
 
-Every figure below comes from the schematic (SPICE netlists with estimated
-wire loads; no block is drawn yet), from the `signoff run signoff/cupril.toml`
-inside a clean-clone `.ci/run` of commit a2a2ecb on 2026-12-23, whose cells
-and benches are those of this tree. No figure comes from an extracted layout or from
-the model, which is not written yet. `signoff/pending` lists every row that is
-not met and why.
+Figures come from a local `signoff run signoff/cupril.toml` of this tree on
+2026-12-23, on the schematics (SPICE netlists with estimated wire loads),
+unless a row says otherwise. The sign detectors and the output stage are also
+drawn (`layout/`), and `signoff/dbamp.toml` and `signoff/outstage.toml`
+simulate their extracted netlists on one row each; the loop benches still
+simulate the schematics. No figure comes from the model, which is not written
+yet. `signoff/pending` lists every row that is not met and why, and
+doc/failures.rst gives the attempts behind each.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| function_typical, decimator count against the WE current at +10 nA, code 9 | within 10% | -0.65% (85 packets, 9.96 nA against 10.03 nA) | | | met |
-| function_corners, counted over applied current | 0.5 to 2.0 | 0.993 | operating point fails | 0.584 | open |
-| decimator_replay, decimator count less the streams' count | 0 | 0 (85 and 85) | operating point fails | 0 (51 and 51) | open |
-| CPU of one loop clock (printed) | | 7.37 s | | 6.99 s | |
-| RE offset in the loop run (mean over the window) | | 1.5 mV | | 9.8 mV | printed |
-| power-down current | 1 nA | 0.27 nA | | 8.0 nA (stretch) | met at typical |
-| bias start-up after a supply ramp and PD release | 200 us | 41 us | 109 us | 14 us | met |
+| function_typical, count against the WE current at +10 nA, code 9 | within 10% | -0.65% (CI run of a2a2ecb, first-cut cells); the loop now stops at 1.75 ms | | | open |
+| function_corners, counted over applied current | 0.5 to 2.0 | loop stops at 1.75 ms | loop stops at 6.39 ms | loop stops at 1.01 ms | open |
+| re_ripple, rms at +1 nA | 5 mV | run stops at 1.81 ms | 1.80 mV | 1.47 mV | open |
+| loop_chatter, sink packets per clock at +1 nA | 1% | run stops | 0% | 0% | open |
+| loop_stability, clocks to settle after a 20 mV step | 48 | run stops | 18 | 49 | open |
+| re_offset, wake_settle, power_active, range, gain_trimmed | | runs stop with 'timestep too small' | | | open |
+| CPU of one loop clock (ripple bench, printed) | | | 1.11 s | 1.01 s | printed |
+| `ready` after PD release (ripple bench) | | | clock 63 | clock 25 | printed |
+| power-down current | 1 nA | 0.19 nA | | 5.6 nA (stretch) | met at typical |
+| bias reference current | 0.5 to 4 nA | | 0.94 nA (lowest) | 2.24 nA (highest) | met |
+| bias start-up after a supply ramp and PD release | 200 us | 237 us | 331 us | 196.5 us | open |
 | detector no-fire band, source and sink edge | 1.8 to 3.7 mV | -2.63, +2.63 mV | -2.63, +2.13 mV | -2.88, +3.63 mV | met |
 | detector band under mismatch, 16 samples | 1.8 mV | 0.13 mV worst | | | open |
 | detector decisions over idle, source and sink runs | no error | 0 (also at 0.55 V and 0.7 V) | 0 | 0 | met |
-| detector decision margin to the next edge | 1 us | 9.75 us | 8.42 us | 9.76 us | met |
-| detector kickback on VREF at the decision | 0.5 mV | 0.12 mV | 0.02 mV | 0.06 mV | met |
-| packet current at the nominal code 9, source and sink | | 30.2, 30.1 nA | 18.7, 18.9 nA | 51.4, 50.7 nA | printed |
-| largest trim step | 5.5% | 4.83% | 4.87% | 4.69% | met |
-| packet charge over CE compliance | 1% | -0.64% | -0.57% | -0.74% | met |
-| packet change from cascode kickback | 0.5% | -0.19% | -0.33% | 0.15% | met |
+| detector decisions, extracted layout (dbamp.toml) | no error | 0 | 14 | 12 | open |
+| detector decision margin, kickback | 1 us, 0.5 mV | 9.76 us, 0.12 mV | 8.42 us, 0.02 mV | 9.76 us, 0.06 mV | met |
+| largest trim step | 5.5% | 5.37% | 5.29% | 5.43% | met |
+| trim span, code 0 and code 15 over mid-code | 0.73, 1.37 | | 0.712, 1.413 (worst) | | met |
+| codes left beyond the one nearest 30 nA at 37 C | 2 | 7 | 2 | 2 | met |
+| packet charge over CE compliance | 1% | -0.72% | -0.75% | -0.84% | met |
+| packet charge over CE compliance, extracted layout (outstage.toml) | 1% | -0.74% | -0.93% | -0.85% | met |
+| packet change from the drain kick | 0.5% | 0.34% | -2.10% | -0.22% | open |
+| packet sigma over mean, 16 samples, source and sink | 0.03 | 0.024, 0.042 | | | open on the sink path |
+| first ten packets after a drained power-down | 2% | 0.65% | 0.013% | 0.87% | met |
 | decimator logic bench, reset test, first valid | 0 | 0, 0, 0 | | | met |
 | decimator flow: violations, setup and hold slack (5% derate) | 0, >= 0 | 0, 15.0 us, 0.18 ns | | | met |
 | decimator power at 50 kHz (reported apart) | | 258 nW | | | printed |
 
-One loop run of 7.2 ms (95 us of power-down and 355 clocks) took about 45
-minutes of CPU at the typical corner and 43 minutes at fast_hot in that
-sign-off run, about 7.4 s a clock, with 0.1 us steps and reltol 1e-4; with
-1 us steps a clock cost 0.6 to 0.9 s in hand runs of the same deck, but the
-transient stops. The decimator replay
-feeds the packet streams 5 us after their recorded edges, so that a packet
-edge never shares a replay step with its clock edge; the row
-decimator_replay compares the decimator's count with the streams' count at
-every corner. Each loop bench prints cpu_per_clock_s, the transient's CPU
-time from ngspice's rusage over the clocks run with PD low.
-
-The offset, ripple, wake, step, power, trim and range benches stop with
-'timestep too small' a few hundred nanoseconds after a falling CLK edge, where
-the detectors decide, and give no figure yet (doc/failures.rst). In the offset
-run five mismatch samples reached their last clock and gave offsets from -0.2
-to 11.4 mV.
+The whole-macro transients stop with 'timestep too small' while the
+detectors' latches regenerate, and at the first sink packets where the output
+stage's kick-cancelling devices switch. The bench drivers place simulator
+breakpoints through the first 2 us after each falling CLK edge, which let 28
+of 48 offset samples and two of three ripple and step runs finish. A loop
+clock costs about 1 s of CPU, so the whole sign-off takes about 190 CPU
+minutes of transients and runs beyond 30 minutes on 8 cores. Each loop bench
+prints cpu_per_clock_s, the transient's CPU time from ngspice's rusage over
+the clocks run with PD low, and ready_clock, the first clock after the bias's
+`ready` rises; every settled window must start after it.
 
 ## Blocks
 
@@ -86,12 +90,23 @@ to 11.4 mV.
 |---|---|
 | `cells/cupril_dbamp.spice` | source and sink detectors: floating inverter pairs on 30 fF MIM reservoirs, latches driven by the pre-amplifier outputs, hold latches |
 | `cells/cupril_dff.spice` | static master-slave flip-flop with clear |
-| `cells/cupril_logic.spice` | CLK, PD and trim receivers on VDD, clock gating in power-down, detector phases, packet decode |
+| `cells/cupril_logic.spice` | CLK and PD receivers on VDD, clock gating in power-down, detector phases, packet decode |
 | `cells/cupril_lshift.spice` | current-limited level shifter from VDD to VDDL with no static current |
-| `cells/cupril_outstage.spice` | source and sink paths: PMOS ratio-trim stage, switched 1:20 mirror, cascode packet switch, held gate lines |
-| `cells/cupril_bias.spice` | beta multiplier on rhigh, start-up, power-down pulls, reference and cascode branches, ready signal |
+| `cells/cupril_outstage.spice` | source path: PMOS 1:20 mirror with the trim branches built in; sink path: PMOS ratio trim and thick-oxide 1:10 mirror; cascodes switched at their gates, replica cascode bias, kick-cancelling overlap devices |
+| `cells/cupril_bias.spice` | beta multiplier on rhigh, start-up injector with its sense node, power-down pulls, reference branches, delayed ready through a Schmitt trigger |
+| `layout/cupril_dbamp.py`, `layout/cupril_outstage.py` | KLayout scripts that draw the two cells from their schematics' device lists with `layout/sg13g2.py` (`make layout`) |
 | `cells/cupril.spice` | the top, instances only |
 | `rtl/decimator.sv` | up/down counter over windows of M clocks, blanking of 96 clocks after PD release, valid flag |
+
+## Layout
+
+The sign detector pair (89 x 52 um) and the output stage (about 685 x 525 um)
+are drawn by `make layout`, DRC-clean on the kit's deck and matched by LVS.
+The images are rendered by `doc/layout_image.py` from those GDS files.
+
+![Sign detector pair](doc/cupril_dbamp.png)
+
+![Output stage](doc/cupril_outstage.png)
 
 ## Pins
 
@@ -127,7 +142,7 @@ You need the machine's EDA tools: ngspice 45 with the IHP SG13G2 models under
 Python 3.11 runs the measurement code; `make test` and `make loop` install
 its pinned packages from `requirements.txt`.
 
-    make loop     # the macro in its loop at the typical corner (about 45 CPU minutes): count, counted current and RE
+    make loop     # the macro in its loop at the typical corner (about 6 CPU minutes): count, counted current and RE
     make test     # unit tests, then the decimator's logic bench
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, which is
