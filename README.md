@@ -78,8 +78,9 @@ detectors' latches regenerate, and at the first sink packets where the output
 stage's kick-cancelling devices switch. The bench drivers place simulator
 breakpoints through the first 2 us after each falling CLK edge, which let 28
 of 48 offset samples and two of three ripple and step runs finish. A loop
-clock costs about 1 s of CPU, so the whole sign-off takes about 190 CPU
-minutes of transients and runs beyond 30 minutes on 8 cores. Each loop bench
+clock costs about 1 s of CPU, so a local sign-off run spent about 190 CPU
+minutes in transients, and a clean-clone `.ci/run` of this tree took 29
+minutes on 8 cores. Each loop bench
 prints cpu_per_clock_s, the transient's CPU time from ngspice's rusage over
 the clocks run with PD low, and ready_clock, the first clock after the bias's
 `ready` rises; every settled window must start after it.
