@@ -341,9 +341,13 @@ schematic) unless a row says otherwise.
        6.39 ms (slow_cold)
      - Convergence attempts 1 to 5 below.
    * - re_offset
-     - 28 of 48 mismatch samples reach their last clock; no extracted core
-       in the loop
-     - Convergence attempts 1 to 5 below.
+     - 28 of 48 mismatch samples reach their last clock: -0.20 to 4.09 mV
+       at typical (8 samples), -1.02 to 3.39 mV at fast_hot (8), and -128.6
+       to -90.8 mV at slow_cold (12), where the loop has not yet made up the
+       charge of the 63 clocks before ``ready`` at 5 nA (review entry R3);
+       no extracted core in the loop
+     - Convergence attempts 1 to 5 below. The slow_cold catch-up is not
+       analysed yet.
    * - re_ripple, loop_chatter, loop_stability
      - ripple 1.80 mV (slow_cold) and 1.47 mV (fast_hot); sink share 0%;
        step settling 18 clocks (slow_cold) and 49 clocks (fast_hot, against

@@ -94,10 +94,7 @@ def main(path):
         rows.append(drawing.row(name, pair(names, rail), well=rail == "vdd"))
     print("cupril_dbamp: routing channels and spines")
     height = sg13g2.stack(drawing, rows, PORTS, PAIRS, APART)
-    drawing.write(path)
-    width = max(row.width for row in rows)
-    count = sum(len(row.devices) for row in rows)
-    print(f"cupril_dbamp: {count} devices and taps, {width:.2f} x {height:.2f} um, written to {path}")
+    drawing.finish(path, rows, height, "devices and taps")
 
 
 if __name__ == "__main__":

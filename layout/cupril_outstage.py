@@ -210,10 +210,7 @@ def main(path):
         x, y = 2.0 * number + 1.0, height + 1.0
         drawing.box("Metal3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
         drawing.label("Metal3", x, y, port)
-    drawing.write(path)
-    width = max(row.width for row in rows)
-    count = sum(len(row.devices) for row in rows)
-    print(f"cupril_outstage: {count} pieces and taps, {width:.2f} x {height + 2:.2f} um, written to {path}")
+    drawing.finish(path, rows, height + 2, "pieces and taps")
 
 
 if __name__ == "__main__":

@@ -210,6 +210,14 @@ class Drawing:
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.layout.write(path)
 
+    def finish(self, path, rows, height, things):
+        """Write the GDS and report the cell's size."""
+        self.write(path)
+        width = max(row.width for row in rows)
+        count = sum(len(row.devices) for row in rows)
+        name = self.top.name
+        print(f"{name}: {count} {things}, {width:.2f} x {height:.2f} um, written to {path}")
+
 
 class Row:
     def __init__(self, name, cell, devices):
