@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cupril.toml
 COSIM_DIR := build/cosim
 
-.PHONY: all requirements test loop signoff sizing electrode layout cosim cosim-demo decimator-bench flow flow-bench clean \
+.PHONY: all requirements test loop signoff sizing electrode layout cosim cosim-demo decimator-bench flow flow-bench fine-loop clean \
 	$(COSIM_DIR)/decimator_cosim.spice
 
 all: cosim
@@ -43,6 +43,10 @@ signoff: requirements cosim layout
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# Loop benches at slow_cold with fine steps, beyond CI's time (generated, committed)
+fine-loop: requirements cosim
+	$(PYTHON) -m cupril.fine_record --corners slow_cold
 
 # Device tables for sizing (generated, committed)
 sizing:

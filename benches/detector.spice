@@ -34,7 +34,12 @@ xclk3n preb_drive pre_drive 0 0 sg13_lv_nmos w=0.74u l=0.13u
 vmeter_pre pre_drive pre 0
 vmeter_preb preb_drive pre_b 0
 
-xdut vref re pre pre_b s1 s2 vdd_cell 0 cupril_dbamp
+* Clear held high for the operating point and released at 1 us, as ready does in the macro
+vclear clear_src 0 pwl(0 {vdd} 1u {vdd} 1.05u 0)
+rclear clear_src clear 10k
+cw_clear clear 0 5f
+
+xdut vref re pre pre_b clear s1 s2 vdd_cell 0 cupril_dbamp
 
 * Flip-flop inputs: two inverter gates and 1 fF of wire on each output
 xload1ap load1a s1 vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u

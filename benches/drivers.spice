@@ -9,19 +9,6 @@ vclk clk_src 0 pulse(0 {vddl} 0 20n 20n 9.98u 20u)
 rclk clk_src clk 1k
 cclk clk 0 20f
 
-* simulator breakpoints through the detectors' decision, 0 to 2 us after each
-* falling CLK edge; they limit the steps there and drive nothing
-vbreak0 break0 0 pulse(0 1m 10u 50n 50n 0.15u 20u)
-rbreak0 break0 0 1k
-vbreak1 break1 0 pulse(0 1m 10.4u 50n 50n 0.15u 20u)
-rbreak1 break1 0 1k
-vbreak2 break2 0 pulse(0 1m 10.8u 50n 50n 0.15u 20u)
-rbreak2 break2 0 1k
-vbreak3 break3 0 pulse(0 1m 11.2u 50n 50n 0.15u 20u)
-rbreak3 break3 0 1k
-vbreak4 break4 0 pulse(0 1m 11.6u 50n 50n 0.15u 20u)
-rbreak4 break4 0 1k
-
 * power-down: high from the start, so the operating point is the state after a
 * sleep of any length; low from pd_release until pd_enter, high until pd_wake,
 * then low

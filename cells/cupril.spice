@@ -2,8 +2,8 @@
 .subckt cupril vdd vddl vss clk pd trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3
 + vref re ce we dp dn
 
-* sign detectors
-xdetect vref re pre pre_b s1 s2 vdd vss cupril_dbamp
+* sign detectors, their outputs held low until the bias is ready
+xdetect vref re pre pre_b ready_b s1 s2 vdd vss cupril_dbamp
 
 * decision flip-flops, held clear until the bias is ready
 xd1 s1 clk_ff ready_b q1 q1b vdd vss cupril_dff

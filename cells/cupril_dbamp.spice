@@ -1,5 +1,5 @@
 * Sign detector pair
-.subckt cupril_dbamp vref re pre pre_b s1 s2 vdd vss
+.subckt cupril_dbamp vref re pre pre_b clear s1 s2 vdd vss
 
 * Sink detector reservoir
 xres_sink b_sink a_sink cap_cmim w=4.5u l=4.5u ; 30 fF, 18 fC at 0.6 V; a clock takes about 13 fC of it at typical
@@ -30,10 +30,12 @@ xclr_mref_sink m_ref_sink pre vss vss sg13_lv_nmos w=0.3u l=0.13u ; reset, minim
 xclr_mre_sink m_re_sink pre vss vss sg13_lv_nmos w=0.3u l=0.13u ; reset, minimum load
 
 * Sink detector hold latch
-xsp1_sink u1_sink o_ref_sink vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; L=0.5 for low off-current at full VDD
+xsp5_sink u0_sink clear vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; clear opens the pull-up, so the latch has one state before ready
+xsp1_sink u1_sink o_ref_sink u0_sink vdd sg13_lv_pmos w=0.3u l=0.5u ; L=0.5 for low off-current at full VDD
 xsp2_sink s1 hold_sink u1_sink vdd sg13_lv_pmos w=0.3u l=0.5u ; as above
 xsn1_sink s1 o_ref_sink vss vss sg13_lv_nmos w=0.3u l=0.13u ; short NMOS leaks least
 xsn2_sink s1 hold_sink vss vss sg13_lv_nmos w=0.3u l=0.13u ; as above
+xsn5_sink s1 clear vss vss sg13_lv_nmos w=0.3u l=0.13u ; clear holds the output low in power-down and until ready
 xsp3_sink u2_sink o_re_sink vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; as xsp1
 xsp4_sink hold_sink s1 u2_sink vdd sg13_lv_pmos w=0.3u l=0.5u ; as xsp1
 xsn3_sink hold_sink o_re_sink vss vss sg13_lv_nmos w=0.3u l=0.13u ; as xsn1
@@ -82,10 +84,12 @@ xclr_mref_source m_ref_source pre vss vss sg13_lv_nmos w=0.3u l=0.13u ; as the s
 xclr_mre_source m_re_source pre vss vss sg13_lv_nmos w=0.3u l=0.13u ; as the sink detector
 
 * Source detector hold latch
-xsp1_source u1_source o_re_source vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; as the sink detector
+xsp5_source u0_source clear vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; as the sink detector
+xsp1_source u1_source o_re_source u0_source vdd sg13_lv_pmos w=0.3u l=0.5u ; as the sink detector
 xsp2_source s2 hold_source u1_source vdd sg13_lv_pmos w=0.3u l=0.5u ; as the sink detector
 xsn1_source s2 o_re_source vss vss sg13_lv_nmos w=0.3u l=0.13u ; as the sink detector
 xsn2_source s2 hold_source vss vss sg13_lv_nmos w=0.3u l=0.13u ; as the sink detector
+xsn5_source s2 clear vss vss sg13_lv_nmos w=0.3u l=0.13u ; as the sink detector
 xsp3_source u2_source o_ref_source vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; as the sink detector
 xsp4_source hold_source s2 u2_source vdd sg13_lv_pmos w=0.3u l=0.5u ; as the sink detector
 xsn3_source hold_source o_ref_source vss vss sg13_lv_nmos w=0.3u l=0.13u ; as the sink detector

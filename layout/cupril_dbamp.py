@@ -7,12 +7,12 @@ import sg13g2
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells/cupril_dbamp.spice"
-PORTS = ["vref", "re", "pre", "pre_b", "s1", "s2", "vdd", "vss"]
+PORTS = ["vref", "re", "pre", "pre_b", "clear", "s1", "s2", "vdd", "vss"]
 
 # Rows of one detector from the bottom, left to right. The other detector is the mirror image.
 LATCH_NMOS = ["tap", "xcn_ref", "xcn_re", "xclr_oref", "xclr_ore", "xclr_mref", "xclr_mre", "tap",
-              "xsn1", "xsn2", "xsn3", "xsn4", "tap"]
-LATCH_PMOS = ["tap", "xlimit", "xin_ref", "xin_re", "xcp_ref", "xcp_re", "tap", "xsp1", "xsp2", "xsp3", "xsp4", "tap"]
+              "xsn1", "xsn2", "xsn5", "xsn3", "xsn4", "tap"]
+LATCH_PMOS = ["tap", "xlimit", "xin_ref", "xin_re", "xcp_ref", "xcp_re", "tap", "xsp5", "xsp1", "xsp2", "xsp3", "xsp4", "tap"]
 NMOS = ["tap", "xclear", "xfeedn", "xrst_ref", "tap", ("abba", "xn_ref", "xn_re"), "tap", "xrst_re", "tap"]
 PMOS = ["xres", "tap", "xcharge", "xfeedp", ("abba", "xp_ref", "xp_re"), "tap"]
 

@@ -1,0 +1,28 @@
+import pytest
+
+from cupril import fine_record
+
+
+def test_rows_reads_met_and_unmeasured_lines():
+    text = """running
+row re_ripple, met on the schematic: 0.918559 mV (at most 5) at typical
+row loop_chatter, not measured: 1 of 1 runs gave no value: at slow_cold, ngspice stopped
+Not a sign-off."""
+    assert fine_record.rows(text) == [
+        ("re_ripple", "met on the schematic", "0.918559 mV (at most 5) at typical"),
+        ("loop_chatter", "not measured", "1 of 1 runs gave no value: at slow_cold, ngspice stopped"),
+    ]
+
+
+def test_rows_refuses_a_garbled_or_missing_row():
+    with pytest.raises(fine_record.RecordError):
+        fine_record.rows("row re_ripple met 0.9 mV\n")
+    with pytest.raises(fine_record.RecordError):
+        fine_record.rows("Not a sign-off.\n")
+
+
+def test_fine_deck_refines_only_the_first_loop_transient():
+    deck = "tran 0.5u 3.3m 0 1u\nrusage trantime\ntran 0.1u 3.3m 0 1u\n"
+    assert fine_record.fine_deck(deck) == "tran 0.5u 3.3m 0 0.1u\nrusage trantime\ntran 0.1u 3.3m 0 1u\n"
+    with pytest.raises(fine_record.RecordError):
+        fine_record.fine_deck("tran 0.1u 7.2m 0 0.1u\n")
