@@ -44,9 +44,10 @@ signoff: requirements cosim layout
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# Loop benches at slow_cold with fine steps, beyond CI's time (generated, committed)
+# Loop benches with fine steps, beyond CI's time: slow_cold, and the loop bench at
+# the other corners (generated, committed)
 fine-loop: requirements cosim
-	$(PYTHON) -m cupril.fine_record --corners slow_cold
+	$(PYTHON) -m cupril.fine_record
 
 # Device tables for sizing (generated, committed)
 sizing:

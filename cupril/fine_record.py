@@ -45,6 +45,18 @@ def fine_deck(text):
     return fine
 
 
+def allow_minutes(config, bench, minutes):
+    """The configuration with one bench's time-out set, because the fine steps take about three times longer."""
+    head = f'[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.spice"\n'
+    start = config.find(head)
+    if start < 0:
+        raise RecordError(f"no bench entry {bench} in the configuration")
+    end = config.find("\n\n", start)
+    end = len(config) if end < 0 else end + 1
+    body = re.sub(r"^minutes = \d+\n", "", config[start + len(head):end], flags=re.M)
+    return config[:start] + head + f"minutes = {minutes}\n" + body + config[end:]
+
+
 def prepare(tree):
     """Copy the project without its build and history, then refine the copy's options and decks."""
     if tree.exists():
@@ -52,9 +64,13 @@ def prepare(tree):
     shutil.copytree(ROOT, tree, ignore=shutil.ignore_patterns(".git", "build", "__pycache__"))
     shutil.copytree(ROOT / "build" / "cosim", tree / "build" / "cosim")
     (tree / "benches" / "options.spice").write_text(FINE_OPTIONS)
+    config = tree / "signoff" / "cupril.toml"
+    text = config.read_text()
     for bench in BENCHES:
         deck = tree / "benches" / f"{bench}.spice"
         deck.write_text(fine_deck(deck.read_text()))
+        text = allow_minutes(text, bench, 240)
+    config.write_text(text)
 
 
 def run(tree, bench, corner, out):
@@ -71,8 +87,8 @@ def run(tree, bench, corner, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corners", default="slow_cold")
-    parser.add_argument("--benches", default=",".join(BENCHES))
+    parser.add_argument("--runs", default=",".join([f"{bench}@slow_cold" for bench in BENCHES] + ["loop@typical", "loop@fast_hot"]),
+                        help="BENCH@CORNER, with commas between them")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--table", default="doc/records/fine_loop.csv")
     args = parser.parse_args(argv)
@@ -82,7 +98,9 @@ def main(argv=None):
     out = build / "runs"
     prepare(tree)
     out.mkdir(parents=True, exist_ok=True)
-    jobs = [(bench, corner) for corner in args.corners.split(",") for bench in args.benches.split(",")]
+    jobs = [tuple(run.split("@")) for run in args.runs.split(",")]
+    if any(len(job) != 2 or job[0] not in BENCHES for job in jobs):
+        raise RecordError(f"runs must be BENCH@CORNER with a bench of {', '.join(BENCHES)}: {args.runs}")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: run(tree, job[0], job[1], out), jobs))
 

@@ -318,6 +318,70 @@ beyond the devices. Its NWell strip was 0.4 um tall, which left the nBuLay
 too narrow for NBL.a, and is now 1 um. Neighbouring MIMs' TopMetal1 ended up
 1.3 um apart against the 1.64 um minimum (TM1.b), so a tap sits between MIMs.
 
+Hold latch balanced at the operating point
+-----------------------------------------
+
+With the decision-window breakpoints taken out of the drivers, the
+power-down bench drew 19.1 nA at typical, against 0.19 nA before. The
+operating point, which is the state after a sleep, had found the sink
+detector's hold latch at its balance point (both of its nodes at 0.305 V),
+where both sides conduct. Nothing in power-down moves it there, because the
+detectors sit in precharge with both latch inputs low, so the latch kept its
+crowbar current for the whole run. Which of the latch's three equilibria the
+solver finds depends on the netlist's order, so the earlier figure was luck.
+Each hold latch now has a clear input driven by ``ready_b``: a series PMOS
+opens its pull-up and an NMOS holds its output low until the bias is ready,
+which also gives the latch one state at power-up. The power-down bench gives
+0.187 nA at typical, and the detector rows hold at the three corners
+(schematic, ``signoff sim`` of the detector bench).
+
+Newton failures that end the run
+--------------------------------
+
+The whole-macro transients stop with 'timestep too small' at 1.25e-18 s. With
+``set ngdebug`` ngspice reports node voltages of NaN before it gives up. The
+kit's PSP 103 is loaded through OSDI, and ngspice 45 handles a failed time
+step for these devices differently from its built-in models: it cuts the step
+by eight and iterates again from the last iterate of the failed attempt,
+where its own models start from voltages predicted from the accepted points.
+PSP has no voltage limiting, so when Newton fails across a chain of
+high-gain stages (a latch that starts to regenerate inside a step, or an
+inverter that crosses its threshold in the middle of one) the iterates grow
+without bound. A single device's currents stay finite up to 1e6 V, but a
+transient step to 1e8 V ends in the same way, so once an iterate passes that
+range every later attempt fails too. The time of the stop moves with any
+change of options or circuit, because it depends on where the steps fall.
+
+Runs of the detector bench and of the ripple deck (+1 nA, 165 clocks) showed
+this:
+
+* The stops come where a latch regenerates: the self-timed latch near its
+  balance point, the hold latches and the flip-flops behind them, and the
+  clock inverters at an edge. At slow_cold every variant stopped within a few
+  clocks of the loop reaching its settled state (2.19 to 2.39 ms), where the
+  source detector decides near its threshold on every clock.
+* Diagnostic 1 GOhm resistors on every detector node, a softer hold latch,
+  a stronger latch supply, a MIM without its series resistor, KLU, other
+  pivot tolerances, gmin, trapezoidal or first-order integration, trtol = 1,
+  itl4 up to 500 and 0.7 to 0.9 us maximum steps did not remove the stops.
+* chgtol = 1e-16 (the detectors' nodes hold 0.1 to 1 fC, below the default
+  10 fC) let the ripple runs at typical and fast_hot finish at about 1.0 s of
+  CPU a clock, with no breakpoints. It is the shared setting now.
+* reltol = 1e-4 with chgtol = 1e-16 and 0.1 us steps, the detector bench's own
+  settings, finished the ripple deck at slow_cold and typical, at 2.9 s of
+  CPU a clock. Loosening its truncation tolerance again (trtol = 70) brought
+  the stops back. At that cost the loop benches of all three corners would
+  take about three times CI's CPU budget, so CI keeps the shared setting and
+  ``make fine-loop`` records the slow_cold loop benches with the fine one
+  (doc/records/fine_loop.csv).
+
+A structural cure needs the decisions to regenerate where the simulator's
+steps are short anyway, for example a latch strobed from a clock edge behind a
+pre-amplifier that holds its output. The floating-inverter pre-amplifier does
+not hold its output: its difference peaks 0.2 to 1 us into the evaluation and
+falls to tens of microvolts by its end, so a latch strobed at the next edge
+would see almost nothing. This is open.
+
 Rows still open
 ---------------
 

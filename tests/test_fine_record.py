@@ -26,3 +26,13 @@ def test_fine_deck_refines_only_the_first_loop_transient():
     assert fine_record.fine_deck(deck) == "tran 0.5u 3.3m 0 0.1u\nrusage trantime\ntran 0.1u 3.3m 0 1u\n"
     with pytest.raises(fine_record.RecordError):
         fine_record.fine_deck("tran 0.1u 7.2m 0 0.1u\n")
+
+
+def test_allow_minutes_sets_or_replaces_the_time_out():
+    config = '[[bench]]\nname = "wake"\ndeck = "benches/wake.spice"\npost = "x"\n'
+    assert 'deck = "benches/wake.spice"\nminutes = 240\npost' in fine_record.allow_minutes(config, "wake", 240)
+    config = '[[bench]]\nname = "loop"\ndeck = "benches/loop.spice"\nminutes = 110\n'
+    assert fine_record.allow_minutes(config, "loop", 240).count("minutes") == 1
+    assert "minutes = 240" in fine_record.allow_minutes(config, "loop", 240)
+    with pytest.raises(fine_record.RecordError):
+        fine_record.allow_minutes(config, "ripple", 240)
