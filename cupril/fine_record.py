@@ -93,14 +93,15 @@ def main(argv=None):
     parser.add_argument("--table", default="doc/records/fine_loop.csv")
     args = parser.parse_args(argv)
 
+    jobs = [tuple(run.split("@")) for run in args.runs.split(",")]
+    if any(len(job) != 2 or job[0] not in BENCHES for job in jobs):
+        raise RecordError(f"runs must be BENCH@CORNER with a bench of {', '.join(BENCHES)}: {args.runs}")
+
     build = ROOT / "build" / "fine"
     tree = build / "tree"
     out = build / "runs"
     prepare(tree)
     out.mkdir(parents=True, exist_ok=True)
-    jobs = [tuple(run.split("@")) for run in args.runs.split(",")]
-    if any(len(job) != 2 or job[0] not in BENCHES for job in jobs):
-        raise RecordError(f"runs must be BENCH@CORNER with a bench of {', '.join(BENCHES)}: {args.runs}")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: run(tree, job[0], job[1], out), jobs))
 
