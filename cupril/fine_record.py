@@ -82,7 +82,10 @@ def run(tree, bench, corner, out):
         cwd=tree, capture_output=True, text=True)
     (out / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
     print(f"fine record: {bench} at {corner} done", flush=True)
-    return [(bench, corner, *row) for row in rows(result.stdout)]
+    try:
+        return [(bench, corner, *row) for row in rows(result.stdout)]
+    except RecordError as error:
+        return [(bench, corner, "-", "run failed", str(error))]
 
 
 def main(argv=None):
@@ -114,7 +117,10 @@ def main(argv=None):
         for result in results:
             writer.writerows(result)
     print(f"fine record: {sum(len(result) for result in results)} rows written to {args.table}")
-    return 0
+    failed = [row for result in results for row in result if row[3] == "run failed"]
+    for row in failed:
+        print(f"fine record: {row[0]} at {row[1]} failed: {row[4]}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
