@@ -38,7 +38,12 @@ xs_settle_preset settle_delay startup_sense vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 xm_settle_sink settle_delay bias_n vss vss sg13_hv_nmos w=10u l=2u ng=1 ; one line finger
 xc_settle settle_delay vss cap_cmim w=8.6u l=8.6u ; 0.11 pF
 xm_settle_detect settled settle_delay vss vss sg13_lv_nmos w=0.15u l=0.13u
-xm_settle_load settled bias_p vdd vdd sg13_lv_pmos w=1u l=8u ; one pair finger, switches settled within microseconds
+xm_settle_load settled bias_p vdd vdd sg13_lv_pmos w=1u l=8u ; one pair finger
+
+* snap settled high once it starts to rise, so that ready keeps a sharp edge
+xm_settle_invert_n settled_b settled vss vss sg13_lv_nmos w=0.15u l=0.13u
+xm_settle_invert_p settled_b settled vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+xm_settle_snap settled settled_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; weaker than the detector, which still resets it
 
 * Schmitt trigger on the first delay, enabled by the second, then an inverter
 xm_schmitt_n0 schmitt_foot settled vss vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS leaks least
@@ -61,6 +66,7 @@ cw_inject_supply inject_supply vss 1f
 cw_ready_delay ready_delay vss 1f
 cw_settle_delay settle_delay vss 1f
 cw_settled settled vss 1f
+cw_settled_b settled_b vss 1f
 cw_schmitt_foot schmitt_foot vss 1f
 cw_schmitt_n schmitt_n vss 1f
 cw_schmitt_p schmitt_p vss 1f
