@@ -20,7 +20,7 @@ xs_pd_n bias_n pd vss vss sg13_hv_nmos w=1u l=0.45u
 
 * start-up: the injector kicks bias_n until a copy of the loop current fills the sense node.
 * The sense capacitor sets how long the loop overshoots, and that overshoot charges the
-* drained output-stage lines; a larger one keeps bias_startup from closing at slow_cold.
+* drained output-stage lines; a larger one would push bias_startup past 200 us at slow_cold.
 xs_inject_supply inject_supply pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u ; off in PD, long because a short switch leaks 0.8 nA at ff and 60 C
 xm_inject bias_n startup_sense inject_supply vdd sg13_lv_pmos w=0.6u l=2u ; some 250 nA at slow_cold, so the loop starts within 5 us
 xm_sense startup_sense bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ; one pair finger
