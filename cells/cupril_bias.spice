@@ -4,7 +4,7 @@
 * beta multiplier, 1:8 PMOS pair with its well at VDD, so I R = kT/q ln 8
 xm_pair_diode bias_p bias_p vdd vdd sg13_lv_pmos w=4u l=8u ng=4 ; 32 um2, short enough to keep bias_p light
 xm_pair_wide bias_n bias_p bias_r vdd sg13_lv_pmos w=32u l=8u ng=32 ; 8 diode fingers
-xr_bias vdd bias_r vss rhigh w=1u l=252u b=31 ; about 4.8 nA at 27 C, three times the line unit, for a fast loop
+xr_bias vdd bias_r vss rhigh w=1u l=252u b=31 ; about 4.6 nA at 27 C, three times the line unit, for a fast loop
 xm_mirror_diode bias_n bias_n vss vss sg13_hv_nmos w=300u l=2u ng=30 ; 10/2 um thick-oxide fingers at the lines' density
 xm_mirror_out bias_p bias_n vss vss sg13_hv_nmos w=300u l=2u ng=30 ; matches the diode
 
@@ -28,7 +28,8 @@ xs_sense_reset startup_sense pd vss vss sg13_hv_nmos w=1u l=0.45u ; empties the 
 xc_sense startup_sense vss cap_cmim w=24u l=24u ; 0.9 pF
 
 * ready waits for two delays. The first follows the line current and covers the source
-* line at slow_cold, the second follows the cascode replicas' RC at fast_hot.
+* line at slow_cold. The second ends when its node falls below an NMOS threshold, so it
+* runs about as long at fast_hot as at typical and covers the cascode replicas' RC there.
 xm_ready_source ready_delay bias_p startup_sense vdd sg13_lv_pmos w=1u l=8u ng=1 ; one pair finger, from the full sense node
 xs_ready_reset ready_delay pd vss vss sg13_hv_nmos w=1u l=0.45u ; thick oxide leaks 1 pA at ff and 60 C
 xc_ready ready_delay vss cap_cmim w=17u l=17u ; 0.45 pF

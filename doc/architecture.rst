@@ -70,18 +70,26 @@ the switches that gated them leaked into the lines after ``ready``.
 
 ``ready`` holds the decision flip-flops clear until the lines have settled, so
 the stage stays in high impedance and no packet fires on a moving line. It
-comes from a capacitor that a copy of the multiplier's PMOS current charges
-once the start-up sense node is full, so the delay starts after the bias has
-started and scales with the same current that charges the lines. A Schmitt
-trigger and an inverter give ``ready`` an edge of a few nanoseconds. PD
-discharges the sense node and the delay capacitor, so ``ready`` is low in
-power-down and after every release until the delay has run.
+waits for two delays. The first is a capacitor that a copy of the
+multiplier's PMOS current charges once the start-up sense node is full, so it
+starts after the bias has started and scales with the same current that
+charges the lines. It sets ``ready`` at slow_cold, where the drained source
+line needs the longest charge. The second is a small capacitor held at VDD
+until the sense node is full and then emptied by one NMOS finger, which ends
+when its node falls below an NMOS threshold. It runs about as long at
+fast_hot as at typical and sets ``ready`` at fast_hot, where the cascode
+replicas' RC is the last to settle. A Schmitt trigger and an inverter give
+``ready`` an edge of a few nanoseconds. PD empties the sense node and the
+first delay, and the second is preset while the sense node is empty, so
+``ready`` is low in power-down and after every release or power-up until both
+delays have run.
 
 The delay must be long enough that every line is within 0.5% of its settled
 current when ``ready`` rises, at every corner, so that the first ten packets
 after a drained power-down carry their settled charge within 2% (row
 wake_packets, from a short bench of the output stage and bias that starts from
-the power-down operating point). It must also be short enough that the loop
+the power-down operating point and fires its first packet on the first rising
+CLK edge after ``ready``, as the macro does). It must also be short enough that the loop
 brings RE within 5 mV of its settled value within 96 clocks of PD release
 (row wake_settle), at the worst corner.
 
@@ -101,10 +109,42 @@ Bias
 ----
 
 The weak-inversion beta multiplier on rhigh keeps its 1:8 PMOS pair and its
-start-up injector, which power-down gates off. All its mirrors are single
-long devices. PD pulls the multiplier's gates to the rails and discharges
-the ``ready`` capacitor. A real power-up (VDD ramped from 0 V with PD low, no
-initial conditions) reaches the running state at every corner.
+start-up injector, which power-down gates off. Its core runs at three times
+the line unit (about 4.6 nA at typical), with 30 thick-oxide fingers on the
+NMOS diode, because the reference copies load bias_n with about 0.9 pF and
+the loop's slow pole is set by that load against the core current. The
+copies keep their finger counts, so the line currents and their matching are
+those of the first core. All mirrors are built from the same unit fingers.
+
+The injector kicks the loop within a few microseconds and stops once a copy
+of the loop current has filled the 0.9 pF sense capacitor. The overshoot
+this allows charges the drained output-stage lines, which shortens their
+settling after release, and its size is bounded by bias_startup at
+slow_cold. The power-down pulls and the delay resets are thick-oxide devices,
+because a minimum thin-oxide NMOS leaks about 0.1 nA at ff and 60 C, which
+stalled ``ready`` and shifted the line currents. A real power-up (VDD ramped
+from 0 V with PD low, no initial conditions) reaches the running state at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference current
+     - bias_startup
+     - ``ready`` after release
+   * - typical
+     - 1.39 nA
+     - 123 us
+     - 419 us
+   * - slow_cold
+     - 0.92 nA
+     - 168 us
+     - 830 us
+   * - fast_hot
+     - 2.31 nA
+     - 93 us
+     - 335 us
 
 Logic
 -----
