@@ -217,22 +217,55 @@ Ready before the lines
 
 ``ready`` first came at 316 us to 425 us after release while the lines needed
 about 700 us, and the first sink packet was 23% short. The delay capacitor
-(0.6 pF) is now charged only once the start-up sense node is full. In the
+(0.6 pF) was then charged only once the start-up sense node was full. In the
 crossing run at ff, 60 C with wcs passives ``ready`` never rose and the stage
-and bias drew 944 nA, with the Schmitt trigger apparently held near its
-threshold by leakage on the delay node against its single-finger charging
-current (review entry R6). This is open.
+and bias drew 944 nA: the delay node leaked about 0.12 nA through its
+thin-oxide reset against a 0.3 nA charge, and the Schmitt trigger sat at its
+threshold. A thick-oxide reset (about 1 pA) and a 1.2 nA charge fixed it
+(ready at 898 us, 23 nA, review entry R6).
+
+A single delay that tracks the line current comes 0.49 times as late at
+fast_hot as at typical, while the cascode replicas' RC needs about the same
+time at both, so a delay long enough for fast_hot put typical near 650 us.
+``ready`` now also waits for a second, short delay timed by an NMOS threshold.
+Its output first rose over tens of microseconds, so at fast_hot the first sink
+packet was 38% short and the crossing drew up to 1 uA while it passed; a small
+positive-feedback stage on that output fixed it. ``ready`` now comes 419 us,
+830 us and 335 us after release (typical, slow_cold, fast_hot). At slow_cold
+the drained source line needs about 0.68 pC at 0.92 nA and the cascode
+replicas settle with about 165 us, and three attempts did not bring the
+earliest safe packet much before 730 us: a sense capacitor of 1.5 pF (pushed
+bias_startup to 237 us), a boost that shorts most of the bias resistor until a
+charge comparator trips (bias_startup 182 to 207 us from the tail after the
+boost), and, as a bound, an ideal fivefold boost for 150 us (cascode lines
+still 850 us from settled).
+
+The wake_packets bench fires its first packet on the first rising CLK edge
+after ``ready``, through a pass-gate flip-flop of kit devices that samples
+``ready``, as the macro's decision flip-flops do. The macro's own flip-flop
+skipped toggles as a divider, lost its master state when clear or D changed
+while CLK was high, and gave half-length packets when the request changed on
+the falling edge, so the bench uses the dynamic flip-flop with the packet
+edges from its pulse sources. A settled reference burst 200 us after the
+first read about 0.1% off, so the reference bursts come 400 us later.
 
 Bias start-up slower than 200 us
 --------------------------------
 
-The beta multiplier overshoots about thirteen times after release and relaxes
-with a time constant near 115 us, set by about 1.6 pF on bias_n at 1 nA.
-Running the core at 1.6 nA with scaled copies brought the settling to 183 us
-at typical, and doubling the cascode copy then pushed it back to 237 us
-(331 us at slow_cold, 196.5 us at fast_hot). The first cut's bias met the row
-with stacks of minimum devices, which the unit-finger bias replaced. This is
-open.
+The beta multiplier overshot about thirteen times after release and relaxed
+with a time constant near 115 us, set by about 1.7 pF on bias_n (0.9 pF of it
+the line copies) and 1.6 pF on the PMOS pair against a 1.6 nA core, for
+237 us at typical, 331 us at slow_cold and 196.5 us at fast_hot. The core now
+runs at three times the line unit (about 4.6 nA) with its PMOS pair at 8 um
+length, and a strong injector is ended by a 0.9 pF sense node, whose overshoot
+also charges the drained stage lines. The minimum thin-oxide power-down pulls
+leaked 0.12 nA off bias_n at ff and 60 C, which lowered the line currents by
+about 6% at fast_hot; thick-oxide pulls cure it, and the bias resistor is
+0.8% longer so that the trim reach keeps two codes at both process ends. The
+injector's supply switch leaked 0.8 nA in power-down at fast_hot with a short
+channel and is now 0.5/0.5 um. bias_startup is 123 us, 168 us and 93 us at
+typical, slow_cold and fast_hot (startup bench, schematic), and 158 us in the
+ff, 60 C, wcs crossing.
 
 Packet mismatch on the sink path
 --------------------------------
