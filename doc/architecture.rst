@@ -151,15 +151,24 @@ Logic
 
 The flip-flops' clear is ``ready`` inverted, so power-down (which holds
 ``ready`` low) and the delay after it both leave the stage in high
-impedance. The CLK and PD receivers, the clock gating in power-down and the
+impedance. The same signal clears the detectors' hold latches, which
+otherwise have no defined state while the detectors sit in precharge: the
+operating point in power-down could find a hold latch at its balance point,
+drawing 19 nA. The CLK and PD receivers, the clock gating in power-down and the
 packet decode are as planned.
 
 Simulation
 ----------
 
-Every loop deck and the trim command are to share one set of simulator
-options in one include. No bench is to use ``rshunt`` or hold a node with an
+Every loop deck and the trim command share one set of simulator
+options in one include (benches/options.spice: gear, reltol 1e-3 and a charge
+tolerance of 1e-16 C, below the charge of the detectors' latch nodes). No bench is to use ``rshunt`` or hold a node with an
 initial condition. A loop bench is to start from an operating point in
 power-down, which is the state after a sleep of any length, with the bench
 electrode's solution held at the set point until PD is released. Each loop
 bench prints the CPU seconds of one loop clock from ngspice's rusage.
+ngspice retries a failed time step of the kit's OSDI devices from the failed
+iterate, so a Newton failure at a regenerating latch can end a run
+(doc/failures.rst, Newton failures that end the run). ``make fine-loop`` runs
+the loop benches with reltol 1e-4 and 0.1 us steps, which finish more often
+at about three times the CPU, and writes doc/records/fine_loop.csv.
