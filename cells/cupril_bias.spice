@@ -4,7 +4,7 @@
 * beta multiplier, 1:8 PMOS pair with its well at VDD, so I R = kT/q ln 8
 xm_pair_diode bias_p bias_p vdd vdd sg13_lv_pmos w=4u l=8u ng=4 ; 32 um2, short enough to keep bias_p light
 xm_pair_wide bias_n bias_p bias_r vdd sg13_lv_pmos w=32u l=8u ng=32 ; 8 diode fingers
-xr_bias vdd bias_r vss rhigh w=1u l=252u b=31 ; about 4.6 nA at 27 C, three times the line unit, for a fast loop
+xr_bias vdd bias_r vss rhigh w=1u l=251u b=31 ; about 4.6 nA at 27 C, three times the line unit, for a fast loop; the length centres the trim reach, two codes at both process ends at 37 C
 xm_mirror_diode bias_n bias_n vss vss sg13_hv_nmos w=300u l=2u ng=30 ; 10/2 um thick-oxide fingers at the lines' density
 xm_mirror_out bias_p bias_n vss vss sg13_hv_nmos w=300u l=2u ng=30 ; matches the diode
 

@@ -260,8 +260,10 @@ runs at three times the line unit (about 4.6 nA) with its PMOS pair at 8 um
 length, and a strong injector is ended by a 0.9 pF sense node, whose overshoot
 also charges the drained stage lines. The minimum thin-oxide power-down pulls
 leaked 0.12 nA off bias_n at ff and 60 C, which lowered the line currents by
-about 6% at fast_hot; thick-oxide pulls cure it, and the bias resistor is
-0.8% longer so that the trim reach keeps two codes at both process ends. The
+about 6% at fast_hot; thick-oxide pulls cure it. Without that leakage the
+current spreads about 6% more over the corners, and the bias resistor's
+length now centres the trim reach: 250 um left one code at fast_hot and
+252 um one code at slow_cold (37 C), 251 um leaves two at both. The
 injector's supply switch leaked 0.8 nA in power-down at fast_hot with a short
 channel and is now 0.5/0.5 um. bias_startup is 123 us, 168 us and 93 us at
 typical, slow_cold and fast_hot (startup bench, schematic), and 158 us in the
@@ -420,9 +422,10 @@ Rows still open
 
 Every specification row in signoff/pending is listed here with its best
 figure and the attempts behind it. Figures come from a local
-``signoff run signoff/cupril.toml`` of this tree (unit-finger output stage and
-bias, the first cut's detectors, decision breakpoints in the drivers,
-schematic) unless a row says otherwise.
+``signoff run signoff/cupril.toml`` of this tree (unit-finger output stage,
+the faster bias, hold latches cleared until ready, chgtol = 1e-16, no
+breakpoints, schematic) unless a row says otherwise; "fine" marks the
+fine-step record of ``make fine-loop`` (doc/records/fine_loop.csv).
 
 .. list-table::
    :header-rows: 1
@@ -432,45 +435,37 @@ schematic) unless a row says otherwise.
      - Best figure
      - Attempts
    * - function_typical, function_corners, decimator_replay
-     - function_typical -0.65% and the replay 0 of 85 in the CI run of
-       a2a2ecb (first-cut cells, 0.1 us steps, reltol 1e-4, 7.4 s a clock);
-       now the loop stops at 1.01 ms (fast_hot), 1.75 ms (typical) and
-       6.39 ms (slow_cold)
-     - Convergence attempts 1 to 5 below.
+     - function_typical +1.37%, function_corners 1.014 (typical) and 0.624
+       (fast_hot) at code 9, replay 0 at both (fine); the shared-option loop
+       stops at 4.73 ms (typical), 0.62 ms (slow_cold) and 5.61 ms
+       (fast_hot), and the fine slow_cold loop at 5.71 ms
+     - Convergence attempts 1 to 7 below.
    * - re_offset
-     - 28 of 48 mismatch samples reach their last clock: -0.20 to 4.09 mV
-       at typical (8 samples), -1.02 to 3.39 mV at fast_hot (8), and -128.6
-       to -90.8 mV at slow_cold (12), where the loop has not yet made up the
-       charge of the 63 clocks before ``ready`` at 5 nA (review entry R3);
-       no extracted core in the loop
-     - Convergence attempts 1 to 5 below. The slow_cold catch-up is not
-       analysed yet.
+     - 29 of 48 samples finish: -0.07 to 3.76 mV at typical (5), 0.89 to
+       13.94 mV at fast_hot (13), -126.4 to -61.1 mV at slow_cold (11), where
+       the loop has not made up the clocks before ``ready`` (830 us)
+     - Convergence attempts 1 to 7 below; ``ready`` attempts in Ready
+       before the lines. The fast_hot spread is not analysed.
    * - re_ripple, loop_chatter, loop_stability
-     - ripple 1.80 mV (slow_cold) and 1.47 mV (fast_hot); sink share 0%;
-       step settling 18 clocks (slow_cold) and 49 clocks (fast_hot, against
-       48); the typical runs stop at 1.81 ms
-     - Convergence attempts 1 to 5 below. The settling at fast_hot is not
-       analysed yet.
-   * - wake_settle, power_active
-     - none: the runs stop before their windows
-     - Convergence attempts 1 to 5 below.
+     - ripple 0.79 mV (typical), 1.69 mV (fast_hot), 0.63 mV (slow_cold,
+       fine); sink share 0% at all three; step settling 7 clocks (typical),
+       12 (slow_cold, fine) and 97 at fast_hot, where RE ends 29 mV off
+     - Convergence attempts 1 to 7 below. The fast_hot step is not analysed.
+   * - wake_settle
+     - 1.68 mV at slow_cold (fine); the shared-option runs stop
+     - Convergence attempts 1 to 7 below.
    * - range_source, range_sink, gain_trimmed
-     - none: the calibration runs stop (2.45 ms at typical)
-     - Convergence attempts 1 to 5 below.
-   * - bias_startup
-     - 196.5 us at fast_hot; 237 us at typical and 331 us at slow_cold
-     - The core at 1.6 nA with scaled copies gave 183 us at typical; a
-       doubled cascode copy pushed it to 237 us (Bias start-up slower than
-       200 us). The first cut met the row with stacks of minimum devices.
+     - none: the calibration runs stop
+     - Convergence attempts 1 to 7 below.
    * - outstage_kickback
-     - -2.10% on the sink path at slow_cold
+     - -2.28% on the sink path at slow_cold
      - MIM cancellers (2.1% to 2.5%), none (9.4% to 11.2%), overlap devices
-       of the output's own type (met at typical and fast_hot). The first
-       cut's stage met the row but failed after a long power-down.
+       of the output's own type (met at typical and fast_hot).
    * - packet_mismatch_sink
-     - 0.042 at typical (source 0.024)
+     - 0.0356 at typical (source 0.019) with the faster bias
      - 9% with a minimum replica, 4.24% with an 8-finger replica and a
-       denser cascode (Packet mismatch on the sink path).
+       denser cascode, 3.56% once the bias core runs at three times the line
+       unit (Packet mismatch on the sink path).
    * - detector_band_mismatch
      - 0.625 mV in the third design; 0.125 mV in the cells as committed
      - The committed cell (8/4 um NMOS, 4/2 um PMOS, 1/1 um latch inputs):
@@ -482,8 +477,9 @@ schematic) unless a row says otherwise.
        the band must come from one comparator whose offset moves only its
        centre.
    * - detector_decisions (extracted, signoff/dbamp.toml)
-     - 14 wrong decisions at slow_cold and 12 at fast_hot, none at typical
-     - One drawn version; the schematic makes none at every corner.
+     - 21 wrong decisions at slow_cold and 12 at fast_hot, none at typical
+     - One drawn version, redrawn with the hold latches' clear; the
+       schematic makes none at every corner.
    * - noise, model_agreement
      - none: the real-number model is not written
      - none
@@ -508,8 +504,16 @@ The convergence attempts, all at the whole macro:
    decision window) let 7 of 9 probe runs finish, and in the sign-off run 28
    of 48 offset samples and two of three ripple and step runs, at 0.86 to
    1.11 s of CPU a clock.
+6. The study in Newton failures that end the run: chgtol = 1e-16 with no
+   breakpoints finishes as many runs at about 1 s a clock and is the shared
+   setting; in this sign-off run 29 of 48 offset samples and two of three
+   ripple and step runs finished.
+7. reltol 1e-4, chgtol 1e-16 and 0.1 us steps (``make fine-loop``) finished
+   the slow_cold ripple, step, wake and power runs and the typical and
+   fast_hot loop runs, and stopped the slow_cold loop at 5.71 ms, at about
+   three times the CPU.
 
-The common cause is the detectors' latch, whose floating nodes start to
-regenerate inside long steps, with the kick-cancelling overlap devices of the
-output stage taking part at packet edges. The rows stay open until the
-detectors are restructured with a DC path on every latch node.
+The cause is ngspice's retry of a failed OSDI step from the failed iterate
+with a model that has no voltage limiting. The rows stay open until the
+decisions regenerate where the simulator's steps are short, or the simulator
+restarts a failed step from the accepted solution.

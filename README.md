@@ -35,8 +35,10 @@ integrates the packets against the faradaic current.
 ## Results
 
 Figures come from a local `signoff run signoff/cupril.toml` of this tree on
-2026-12-23, on the schematics (SPICE netlists with estimated wire loads),
-unless a row says otherwise. The sign detectors and the output stage are also
+2026-12-24, on the schematics (SPICE netlists with estimated wire loads),
+unless a row says otherwise. Rows marked "fine" come from `make fine-loop`
+(doc/records/fine_loop.csv), which runs the loop benches with reltol 1e-4 and
+0.1 us steps outside CI. The sign detectors and the output stage are also
 drawn (`layout/`), and `signoff/dbamp.toml` and `signoff/outstage.toml`
 simulate their extracted netlists on one row each; the loop benches still
 simulate the schematics. No figure comes from the model, which is not written
@@ -45,56 +47,60 @@ doc/failures.rst gives the attempts behind each.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| function_typical, count against the WE current at +10 nA, code 9 | within 10% | -0.65% (CI run of a2a2ecb, first-cut cells); the loop now stops at 1.75 ms | | | open |
-| function_corners, counted over applied current | 0.5 to 2.0 | loop stops at 1.75 ms | loop stops at 6.39 ms | loop stops at 1.01 ms | open |
-| re_ripple, rms at +1 nA | 5 mV | run stops at 1.81 ms | 1.80 mV | 1.47 mV | open |
-| loop_chatter, sink packets per clock at +1 nA | 1% | run stops | 0% | 0% | open |
-| loop_stability, clocks to settle after a 20 mV step | 48 | run stops | 18 | 49 | open |
-| re_offset, wake_settle, power_active, range, gain_trimmed | | runs stop with 'timestep too small' | | | open |
-| CPU of one loop clock (ripple bench, printed) | | | 1.11 s | 1.01 s | printed |
-| `ready` after PD release (ripple bench) | | | clock 63 | clock 25 | printed |
-| power-down current | 1 nA | 0.19 nA | | 5.6 nA (stretch) | met at typical |
-| bias reference current | 0.5 to 4 nA | | 0.94 nA (lowest) | 2.24 nA (highest) | met |
-| bias start-up after a supply ramp and PD release | 200 us | 237 us | 331 us | 196.5 us | open |
+| function_typical, count against the WE current at +10 nA, code 9 | within 10% | run stops at 4.73 ms; +1.37% (fine) | | | open |
+| function_corners, counted over applied current, code 9 | 0.5 to 2.0 | 1.014 (fine) | run stops (fine: at 5.71 ms) | 0.624 (fine) | open |
+| decimator_replay, decimator count against the streams | 0 | 0 (fine) | | 0 (fine) | open |
+| re_ripple, rms at +1 nA | 5 mV | 0.79 mV | 0.63 mV (fine) | 1.69 mV | open |
+| loop_chatter, sink packets per clock at +1 nA | 1% | 0% | 0% (fine) | 0% | open |
+| loop_stability, clocks to settle after a 20 mV step | 48 | 7 | 12 (fine) | 97 | open |
+| wake_settle, RE 96 clocks after release | 5 mV | run stops | 1.68 mV (fine) | run stops | open |
+| re_offset, 16 samples each corner | | -0.07 to 3.76 mV (5 runs finish) | -126 to -61 mV (11) | 0.89 to 13.9 mV (13) | open |
+| power_active | 40 nW | 15.0 nW | 12.0 nW (fine) | | met at typical |
+| range, gain_trimmed | | calibration runs stop | | | open |
+| CPU of one loop clock (ripple bench, printed) | | 3.30 s | | 3.04 s | printed, machine shared |
+| `ready` after PD release (startup bench) | | 419 us | 830 us | 335 us | printed |
+| power-down current | 1 nA | 0.190 nA | | 5.52 nA (stretch) | met at typical |
+| bias reference current | 0.5 to 4 nA | | 0.92 nA (lowest) | 2.31 nA (highest) | met |
+| bias start-up after a supply ramp and PD release | 200 us | | 167.8 us (slowest) | 93.8 us | met |
 | detector no-fire band, source and sink edge | 1.8 to 3.7 mV | -2.63, +2.63 mV | -2.63, +2.13 mV | -2.88, +3.63 mV | met |
 | detector band under mismatch, 16 samples | 1.8 mV | 0.13 mV worst | | | open |
 | detector decisions over idle, source and sink runs | no error | 0 (also at 0.55 V and 0.7 V) | 0 | 0 | met |
-| detector decisions, extracted layout (dbamp.toml) | no error | 0 | 14 | 12 | open |
-| detector decision margin, kickback | 1 us, 0.5 mV | 9.76 us, 0.12 mV | 8.42 us, 0.02 mV | 9.76 us, 0.06 mV | met |
-| largest trim step | 5.5% | 5.37% | 5.29% | 5.43% | met |
-| trim span, code 0 and code 15 over mid-code | 0.73, 1.37 | | 0.712, 1.413 (worst) | | met |
-| codes left beyond the one nearest 30 nA at 37 C | 2 | 7 | 2 | 2 | met |
-| packet charge over CE compliance | 1% | -0.72% | -0.75% | -0.84% | met |
+| detector decisions, extracted layout (dbamp.toml) | no error | 0 | 21 | 12 | open |
+| detector decision margin, kickback | 1 us, 0.5 mV | 9.77 us, 0.12 mV | 8.42 us | | met |
+| largest trim step | 5.5% | | | 5.44% (largest) | met |
+| trim span, code 0 and code 15 over mid-code | 0.73, 1.37 | | 0.713, 1.413 (worst) | | met |
+| codes left beyond the one nearest 30 nA at 37 C | 2 | 7 | 2 | 2 | met (separate runs of the outstage bench after the last bias change) |
+| packet charge over CE compliance | 1% | | | -0.93% (worst) | met |
 | packet charge over CE compliance, extracted layout (outstage.toml) | 1% | -0.74% | -0.93% | -0.85% | met |
-| packet change from the drain kick | 0.5% | 0.34% | -2.10% | -0.22% | open |
-| packet sigma over mean, 16 samples, source and sink | 0.03 | 0.024, 0.042 | | | open on the sink path |
-| first ten packets after a drained power-down | 2% | 0.65% | 0.013% | 0.87% | met |
+| packet change from the drain kick | 0.5% | | -2.28% | 0.45% | open at slow_cold |
+| packet sigma over mean, 16 samples, source and sink | 0.03 | 0.019, 0.036 | | | open on the sink path |
+| first ten packets after a drained power-down | 2% | 0.63% | -0.15% | 0.69% | met |
 | decimator logic bench, reset test, first valid | 0 | 0, 0, 0 | | | met |
 | decimator flow: violations, setup and hold slack (5% derate) | 0, >= 0 | 0, 15.0 us, 0.18 ns | | | met |
 | decimator power at 50 kHz (reported apart) | | 258 nW | | | printed |
 
-The whole-macro transients stop with 'timestep too small' while the
-detectors' latches regenerate, and at the first sink packets where the output
-stage's kick-cancelling devices switch. The bench drivers place simulator
-breakpoints through the first 2 us after each falling CLK edge, which let 28
-of 48 offset samples and two of three ripple and step runs finish. A loop
-clock costs about 1 s of CPU, so a local sign-off run spent about 190 CPU
-minutes in transients, and a clean-clone `.ci/run` of this tree took 29
-minutes on 8 cores. Each loop bench
-prints cpu_per_clock_s, the transient's CPU time from ngspice's rusage over
-the clocks run with PD low, and ready_clock, the first clock after the bias's
-`ready` rises; every settled window must start after it.
+The whole-macro transients stop with 'timestep too small' where a latch
+regenerates. ngspice retries a failed step of the kit's OSDI devices from the
+failed iterate, and PSP has no voltage limiting, so one Newton failure ends
+the run (doc/failures.rst, Newton failures that end the run). The shared
+options carry a charge tolerance of 1e-16 C, below the charge of the
+detectors' latch nodes. A loop clock costs about 1 s of CPU on a quiet
+machine with these options, and about three times that with the fine-step
+settings. Each loop bench prints cpu_per_clock_s, the transient's CPU time
+from ngspice's rusage over the clocks run with PD low, and ready_clock, the
+first clock after the bias's `ready` rises; every settled window starts after
+it.
 
 ## Blocks
 
 | Cell | What it holds |
 |---|---|
-| `cells/cupril_dbamp.spice` | source and sink detectors: floating inverter pairs on 30 fF MIM reservoirs, latches driven by the pre-amplifier outputs, hold latches |
+| `cells/cupril_dbamp.spice` | source and sink detectors: floating inverter pairs on 30 fF MIM reservoirs, latches driven by the pre-amplifier outputs, hold latches cleared until ready |
 | `cells/cupril_dff.spice` | static master-slave flip-flop with clear |
 | `cells/cupril_logic.spice` | CLK and PD receivers on VDD, clock gating in power-down, detector phases, packet decode |
 | `cells/cupril_lshift.spice` | current-limited level shifter from VDD to VDDL with no static current |
 | `cells/cupril_outstage.spice` | source path: PMOS 1:20 mirror with the trim branches built in; sink path: PMOS ratio trim and thick-oxide 1:10 mirror; cascodes switched at their gates, replica cascode bias, kick-cancelling overlap devices |
-| `cells/cupril_bias.spice` | beta multiplier on rhigh, start-up injector with its sense node, power-down pulls, reference branches, delayed ready through a Schmitt trigger |
+| `cells/cupril_bias.spice` | beta multiplier on rhigh, start-up injector with its sense node, thick-oxide power-down pulls, reference branches, ready after a current-tracking and a threshold delay |
 | `layout/cupril_dbamp.py`, `layout/cupril_outstage.py` | KLayout scripts that draw the two cells from their schematics' device lists with `layout/sg13g2.py` (`make layout`) |
 | `cells/cupril.spice` | the top, instances only |
 | `rtl/decimator.sv` | up/down counter over windows of M clocks, blanking of 96 clocks after PD release, valid flag |
