@@ -511,7 +511,8 @@ The convergence attempts, all at the whole macro:
 7. reltol 1e-4, chgtol 1e-16 and 0.1 us steps (``make fine-loop``) finished
    the slow_cold ripple, step, wake and power runs and the typical and
    fast_hot loop runs, and stopped the slow_cold loop at 5.71 ms, at about
-   three times the CPU.
+   three times the CPU. The record ran on the tree before the bias
+   resistor's last 0.4% change.
 
 The cause is ngspice's retry of a failed OSDI step from the failed iterate
 with a model that has no voltage limiting. The rows stay open until the
