@@ -480,6 +480,14 @@ fine-step record of ``make fine-loop`` (doc/records/fine_loop.csv).
      - 21 wrong decisions at slow_cold and 12 at fast_hot, none at typical
      - One drawn version, redrawn with the hold latches' clear; the
        schematic makes none at every corner.
+   * - outstage_compliance (extracted, signoff/outstage.toml)
+     - +23.8% at typical and -17.6% at slow_cold with the faster bias, in the
+       clean-clone CI run; -0.74%, -0.93% and -0.85% with the earlier bias
+     - None yet. The source packet differs by 20% to 24% between the
+       bench's three runs, which differ only in the CE level (0.80 pC at
+       0.3 V and 0.99 pC at 0.2 V and 0.35 V at typical), so a run lands in
+       a second state of the bias or the stage. The schematic bench is
+       within 1% at every corner.
    * - noise, model_agreement
      - none: the real-number model is not written
      - none

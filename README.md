@@ -71,7 +71,7 @@ doc/failures.rst gives the attempts behind each.
 | trim span, code 0 and code 15 over mid-code | 0.73, 1.37 | | 0.713, 1.413 (worst) | | met |
 | codes left beyond the one nearest 30 nA at 37 C | 2 | 7 | 2 | 2 | met (separate runs of the outstage bench after the last bias change) |
 | packet charge over CE compliance | 1% | | | -0.93% (worst) | met |
-| packet charge over CE compliance, extracted layout (outstage.toml) | 1% | -0.74% | -0.93% | -0.85% | met |
+| packet charge over CE compliance, extracted layout (outstage.toml, clean-clone CI run) | 1% | +23.8% | -17.6% | | open: the runs land in two states with the faster bias |
 | packet change from the drain kick | 0.5% | | -2.28% | 0.45% | open at slow_cold |
 | packet sigma over mean, 16 samples, source and sink | 0.03 | 0.019, 0.036 | | | open on the sink path |
 | first ten packets after a drained power-down | 2% | 0.63% | -0.15% | 0.69% | met |
