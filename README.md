@@ -34,9 +34,13 @@ integrates the packets against the faradaic current.
 
 ## Results
 
-Figures come from a local `signoff run signoff/cupril.toml` of this tree on
-2026-12-24, on the schematics (SPICE netlists with estimated wire loads),
-unless a row says otherwise. Rows marked "fine" come from `make fine-loop`
+Figures come from a local `signoff run signoff/cupril.toml` on 2026-12-24 of
+commit 9d75f6c, whose bias resistor was 0.4% longer than now, on the
+schematics (SPICE netlists with estimated wire loads), unless a row says
+otherwise. The clean-clone CI run of the final tree stopped more runs with
+'timestep too small' (the typical ripple, step, wake and power runs, the
+fast_hot start-up run and one source mismatch sample); signoff/pending gives
+its figures. Rows marked "fine" come from `make fine-loop`
 (doc/records/fine_loop.csv), which runs the loop benches with reltol 1e-4 and
 0.1 us steps outside CI. The sign detectors and the output stage are also
 drawn (`layout/`), and `signoff/dbamp.toml` and `signoff/outstage.toml`
