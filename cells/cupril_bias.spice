@@ -15,8 +15,8 @@ xm_source_cascode source_cascode bias_n vss vss sg13_hv_nmos w=140u l=2u ng=14 ;
 xm_sink_cascode sink_cascode bias_p vdd vdd sg13_lv_pmos w=2u l=8u ng=2 ; two pair fingers, 2.3 nA
 
 * power-down pulls, thick oxide because a thin-oxide pull leaks 0.1 nA off bias_n at ff and 60 C
-xs_pd_p bias_p pd_b vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xs_pd_n bias_n pd vss vss sg13_hv_nmos w=1u l=0.45u
+xs_pd_p bias_p pd_b vdd vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum thick-oxide PMOS, only pulls bias_p to VDD
+xs_pd_n bias_n pd vss vss sg13_hv_nmos w=1u l=0.45u ; wider, to empty the 0.9 pF of line copies on bias_n within a microsecond
 
 * start-up: the injector kicks bias_n until a copy of the loop current fills the sense node.
 * The sense capacitor sets how long the loop overshoots, and that overshoot charges the
@@ -35,28 +35,28 @@ xs_ready_reset ready_delay pd vss vss sg13_hv_nmos w=1u l=0.45u ; thick oxide le
 xc_ready ready_delay vss cap_cmim w=17u l=17u ; 0.45 pF
 
 * second delay, preset to VDD until the sense node fills, then emptied by one NMOS finger
-xs_settle_preset settle_delay startup_sense vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+xs_settle_preset settle_delay startup_sense vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, on while the sense node is low
 xm_settle_sink settle_delay bias_n vss vss sg13_hv_nmos w=10u l=2u ng=1 ; one line finger
 xc_settle settle_delay vss cap_cmim w=8.6u l=8.6u ; 0.11 pF
-xm_settle_detect settled settle_delay vss vss sg13_lv_nmos w=0.15u l=0.13u
+xm_settle_detect settled settle_delay vss vss sg13_lv_nmos w=0.15u l=0.13u ; its threshold ends the second delay, so it runs about as long at fast_hot as at typical
 xm_settle_load settled bias_p vdd vdd sg13_lv_pmos w=1u l=8u ; one pair finger
 
 * snap settled high once it starts to rise, so that ready keeps a sharp edge
-xm_settle_invert_n settled_b settled vss vss sg13_lv_nmos w=0.15u l=0.13u
-xm_settle_invert_p settled_b settled vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+xm_settle_invert_n settled_b settled vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
+xm_settle_invert_p settled_b settled vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13
 xm_settle_snap settled settled_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; weaker than the detector, which still resets it
 
 * Schmitt trigger on the first delay, enabled by the second, then an inverter
 xm_schmitt_n0 schmitt_foot settled vss vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS leaks least
-xm_schmitt_n1 schmitt_n ready_delay schmitt_foot vss sg13_lv_nmos w=0.15u l=0.13u
-xm_schmitt_n2 ready_b ready_delay schmitt_n vss sg13_lv_nmos w=0.15u l=0.13u
+xm_schmitt_n1 schmitt_n ready_delay schmitt_foot vss sg13_lv_nmos w=0.15u l=0.13u ; as the foot
+xm_schmitt_n2 ready_b ready_delay schmitt_n vss sg13_lv_nmos w=0.15u l=0.13u ; as the foot
 xm_schmitt_nf vdd ready_b schmitt_n vss sg13_lv_nmos w=0.15u l=0.13u ; feedback raises the rising threshold
 xm_schmitt_p1 schmitt_p ready_delay vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; long PMOS leaks least
-xm_schmitt_p2 ready_b ready_delay schmitt_p vdd sg13_lv_pmos w=0.15u l=0.5u
+xm_schmitt_p2 ready_b ready_delay schmitt_p vdd sg13_lv_pmos w=0.15u l=0.5u ; as p1
 xm_schmitt_pf vss ready_b schmitt_p vdd sg13_lv_pmos w=0.15u l=0.5u ; feedback lowers the falling threshold
 xm_settle_hold ready_b settled vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; holds ready_b high until the second delay has run
-xm_ready_n ready ready_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xm_ready_p ready ready_b vdd vdd sg13_lv_pmos w=0.6u l=0.5u
+xm_ready_n ready ready_b vss vss sg13_lv_nmos w=0.3u l=0.13u ; twice the unit, for a sharp edge on the wire that carries ready across the macro
+xm_ready_p ready ready_b vdd vdd sg13_lv_pmos w=0.6u l=0.5u ; as the NMOS, with the PMOS mobility
 
 * wire estimates
 cw_bias_n bias_n vss 3f

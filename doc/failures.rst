@@ -421,11 +421,15 @@ Rows still open
 ---------------
 
 Every specification row in signoff/pending is listed here with its best
-figure and the attempts behind it. Figures come from a local
-``signoff run signoff/cupril.toml`` of this tree (unit-finger output stage,
-the faster bias, hold latches cleared until ready, chgtol = 1e-16, no
-breakpoints, schematic) unless a row says otherwise; "fine" marks the
-fine-step record of ``make fine-loop`` (doc/records/fine_loop.csv).
+figure and the attempts behind it. "Local" figures come from a local
+``signoff run signoff/cupril.toml`` of commit 9d75f6c (unit-finger output
+stage, the faster bias with its resistor at 252 um, hold latches cleared until
+ready, chgtol = 1e-16, no breakpoints, schematic); "CI" figures come from the
+clean-clone CI run of the final tree (resistor at 251 um), which is what
+signoff/pending quotes; "fine" marks the fine-step record of ``make
+fine-loop`` (doc/records/fine_loop.csv). The stops differ between the two
+sign-off runs because the time steps fall differently (Newton failures that
+end the run).
 
 .. list-table::
    :header-rows: 1
@@ -437,19 +441,21 @@ fine-step record of ``make fine-loop`` (doc/records/fine_loop.csv).
    * - function_typical, function_corners, decimator_replay
      - function_typical +1.37%, function_corners 1.014 (typical) and 0.624
        (fast_hot) at code 9, replay 0 at both (fine); the shared-option loop
-       stops at 4.73 ms (typical), 0.62 ms (slow_cold) and 5.61 ms
-       (fast_hot), and the fine slow_cold loop at 5.71 ms
+       stops at 0.87 ms (typical), 0.92 ms (slow_cold) and 2.71 ms
+       (fast_hot) in the CI run, and the fine slow_cold loop at 5.71 ms
      - Convergence attempts 1 to 7 below.
    * - re_offset
-     - 29 of 48 samples finish: -0.07 to 3.76 mV at typical (5), 0.89 to
+     - 28 of 48 samples finish in the CI run; in the local run 29 finish:
+       -0.07 to 3.76 mV at typical (5), 0.89 to
        13.94 mV at fast_hot (13), -126.4 to -61.1 mV at slow_cold (11), where
        the loop has not made up the clocks before ``ready`` (830 us)
      - Convergence attempts 1 to 7 below; ``ready`` attempts in Ready
        before the lines. The fast_hot spread is not analysed.
    * - re_ripple, loop_chatter, loop_stability
-     - ripple 0.79 mV (typical), 1.69 mV (fast_hot), 0.63 mV (slow_cold,
-       fine); sink share 0% at all three; step settling 7 clocks (typical),
-       12 (slow_cold, fine) and 97 at fast_hot, where RE ends 29 mV off
+     - ripple 0.79 mV (typical, local), 1.64 mV (fast_hot, CI), 0.63 mV
+       (slow_cold, fine); sink share 0% at all three; step settling 7 clocks
+       (typical, local), 12 (slow_cold, fine) and 93 at fast_hot (CI), where
+       RE ends about 29 mV off
      - Convergence attempts 1 to 7 below. The fast_hot step is not analysed.
    * - wake_settle
      - 1.68 mV at slow_cold (fine); the shared-option runs stop
@@ -457,6 +463,21 @@ fine-step record of ``make fine-loop`` (doc/records/fine_loop.csv).
    * - range_source, range_sink, gain_trimmed
      - none: the calibration runs stop
      - Convergence attempts 1 to 7 below.
+   * - power_active
+     - 15.0 nW at typical (local), 12.0 nW at slow_cold (fine); the CI run
+       stops at 0.51 ms at typical
+     - Convergence attempts 1 to 7 below.
+   * - bias_startup, bias_reference
+     - 122.8 us and 1.39 nA at typical, 166.8 us and 0.93 nA at slow_cold
+       (CI); 93.8 us and 2.31 nA at fast_hot (local), where the CI run stops
+       at 350 us near the ready edge
+     - Three start-up designs met the row or came near it (Bias start-up
+       slower than 200 us); the stop is one of the convergence stops below,
+       not analysed for the bias alone.
+   * - packet_mismatch_source
+     - 0.019 over 16 samples (local); sample 1 stops at 393 us in the CI run
+     - The row was met in every earlier run; the stop is one of the
+       convergence stops below.
    * - outstage_kickback
      - -2.28% on the sink path at slow_cold
      - MIM cancellers (2.1% to 2.5%), none (9.4% to 11.2%), overlap devices
