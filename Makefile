@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cupril.toml
 COSIM_DIR := build/cosim
 
-.PHONY: all requirements test loop signoff sizing electrode layout cosim cosim-demo decimator-bench flow flow-bench fine-loop clean \
+.PHONY: all requirements test loop signoff sizing electrode layout wire-loads cosim cosim-demo decimator-bench flow flow-bench fine-loop clean \
 	$(COSIM_DIR)/decimator_cosim.spice
 
 all: cosim
@@ -31,6 +31,11 @@ layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
 
 build/gds/%.gds: layout/%.py layout/sg13g2.py cells/%.spice
 	$(PYTHON_EXE) layout/$*.py $@
+
+# Wire loads of the drawn detector pair, written into its schematic (generated, committed)
+wire-loads: layout
+	$(SIGNOFF) extract signoff/dbamp.toml cupril_dbamp
+	$(PYTHON) layout/wire_loads.py build/extracted/cupril_dbamp.spice
 
 # Drop the estimated wire loads for LVS, because the drawn wiring replaces them
 build/lvs/%.spice: cells/%.spice

@@ -1,11 +1,12 @@
 * Sign detector bench
 
-* Stimulus by clock index c, which steps in mid precharge. Clocks 2, 53 and 104 start sweeps
-* of 49 clocks, clocks 153 to 178 are idle, low, high and idle, and CLK stays high from t_pd on.
+* Stimulus by clock index c, which steps in mid precharge. Clocks 2, 53 and 104 start fine sweeps
+* of 49 clocks, clocks 153 to 178 are idle, low, high and idle, clocks 179 to 219 sweep coarsely
+* over +-40 mV, and CLK stays high from t_pd on.
 .param vref_nom = 0.3
-.param t_pd = 3581u
+.param t_pd = 4401u
 .func common(c) {c >= 51 && c < 102 ? 20m : c >= 102 && c < 153 ? -20m : 0}
-.func offset(c) {c < 51 ? -6m + 0.25m*max(c - 2, 0) : c < 102 ? -6m + 0.25m*max(c - 53, 0) : c < 153 ? -6m + 0.25m*max(c - 104, 0) : c >= 165 && c < 171 ? -10m : c >= 171 && c < 177 ? 10m : 0}
+.func offset(c) {c < 51 ? -6m + 0.25m*max(c - 2, 0) : c < 102 ? -6m + 0.25m*max(c - 53, 0) : c < 153 ? -6m + 0.25m*max(c - 104, 0) : c >= 165 && c < 171 ? -10m : c >= 171 && c < 177 ? 10m : c < 179 ? 0 : -40m + 2m*min(c - 179, 40)}
 
 * Supplies, the detectors' own apart
 vdd_cell vdd_cell 0 {vdd}
@@ -19,47 +20,40 @@ rre re_src re 18.5k
 cw_vref vref 0 5f
 cw_re re 0 5f
 
-* Clock at 50 kHz with 50 ns edges through 10 kOhm, held high from t_pd on
-vclk_free clk_free 0 pulse(0 {vdd} 0 50n 50n 9.95u 20u)
-bclk clk_src 0 v = time < {t_pd} ? v(clk_free) : {vdd}
-rclk clk_src clk_in 10k
+* Clock at 50 kHz on the logic rail through 1 kOhm, held high from t_pd on, and PD held low
+vclk_free clk_free 0 pulse(0 {vddl} 0 50n 50n 9.95u 20u)
+bclk clk_src 0 v = time < {t_pd} ? v(clk_free) : {vddl}
+rclk clk_src clk 1k
+cw_clk clk 0 20f
+vpd pd_src 0 0
+rpd pd_src pd 1k
+cw_pd pd 0 20f
 
-* Inverter chain on VDD, sized as the kit's sg13g2_inv_1
-xclk1p clk_n clk_in vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u
-xclk1n clk_n clk_in 0 0 sg13_lv_nmos w=0.74u l=0.13u
-xclk2p pre_drive clk_n vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u
-xclk2n pre_drive clk_n 0 0 sg13_lv_nmos w=0.74u l=0.13u
-xclk3p preb_drive pre_drive vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u
-xclk3n preb_drive pre_drive 0 0 sg13_lv_nmos w=0.74u l=0.13u
-vmeter_pre pre_drive pre 0
-vmeter_preb preb_drive pre_b 0
-
-* Clear held high for the operating point and released at 1 us, as ready does in the macro
+* Clear held high for the operating point and released at 1 us, as ready_b does in the macro
 vclear clear_src 0 pwl(0 {vdd} 1u {vdd} 1.05u 0)
 rclear clear_src clear 10k
 cw_clear clear 0 5f
 
-xdut vref re pre pre_b clear s1 s2 vdd_cell 0 cupril_dbamp
-
-* Flip-flop inputs: two inverter gates and 1 fF of wire on each output
-xload1ap load1a s1 vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u
-xload1an load1a s1 0 0 sg13_lv_nmos w=0.74u l=0.13u
-xload1bp load1b s1 vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u
-xload1bn load1b s1 0 0 sg13_lv_nmos w=0.74u l=0.13u
+* Phases, decision flip-flops and decode of the macro, with meters on the phase pins
+.include cells/cupril_logic.spice
+.include cells/cupril_dff.spice
+xlogic clk pd q1 q1b q2 q2b pre_drive preb_drive clk_ff pd_int pd_b src src_b snk snk_b vdd_drive 0 cupril_logic
+vmeter_pre pre_drive pre 0
+vmeter_preb preb_drive pre_b 0
+xd1 s1 clk_ff clear q1 q1b vdd_drive 0 cupril_dff
+xd2 s2 clk_ff clear q2 q2b vdd_drive 0 cupril_dff
 cw_s1 s1 0 1f
-xload2ap load2a s2 vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u
-xload2an load2a s2 0 0 sg13_lv_nmos w=0.74u l=0.13u
-xload2bp load2b s2 vdd_drive vdd_drive sg13_lv_pmos w=1.12u l=0.13u
-xload2bn load2b s2 0 0 sg13_lv_nmos w=0.74u l=0.13u
 cw_s2 s2 0 1f
+
+xdut vref re pre pre_b clear s1 s2 vdd_cell 0 cupril_dbamp
 
 .control
 set num_threads=1
 * Tighten chgtol: with the default the run stops with 'timestep too small' at vref on clock edges
 option method=gear reltol=1e-4 chgtol=1e-16
-save v(vref) v(vref_src) v(s1) v(s2) v(xdut.o_ref_sink) v(xdut.o_re_sink) v(xdut.o_ref_source) v(xdut.o_re_source) i(vdd_cell) i(vmeter_pre) i(vmeter_preb)
-tran 20n 3700u 0 100n
-if time[length(time) - 1] < 3699u
+save v(vref) v(vref_src) v(s1) v(s2) v(q1) v(q2) v(xdut.o_ref_sink) v(xdut.o_re_sink) v(xdut.o_ref_source) v(xdut.o_re_source) i(vdd_cell) i(vmeter_pre) i(vmeter_preb)
+tran 20n 4520u 0 100n
+if time[length(time) - 1] < 4519u
   echo "detector bench: transient stopped early"
   quit 1
 end
@@ -74,6 +68,8 @@ let sink_done = ((v(xdut.o_ref_sink) gt vh) + (v(xdut.o_re_sink) gt vh)) gt 0
 let source_done = ((v(xdut.o_ref_source) gt vh) + (v(xdut.o_re_source) gt vh)) gt 0
 let high1 = v(s1) gt vh
 let high2 = v(s2) gt vh
+let held1 = v(q1) gt vh
+let held2 = v(q2) gt vh
 let kick = abs(v(vref) - v(vref_src))
 
 * Sweep the three sections: thresholds, monotony and decision time
@@ -81,6 +77,8 @@ echo "detector bench: reading the three sweeps"
 compose first values 2 53 104
 let thr_snk = vector(3)
 let thr_src = vector(3)
+let inside_snk = vector(3)
+let inside_src = vector(3)
 let flips = 0
 let decide_sweep = 0
 let section = 0
@@ -119,12 +117,30 @@ while section < 3
   let flips = flips + abs(changes1 - 1) + abs(changes2 - 1)
   let thr_snk[section] = -6 + 0.25*(49 - ones1) - 0.125
   let thr_src[section] = -6 + 0.25*ones2 - 0.125
+  let inside_snk[section] = (ones1 gt 0)*(ones1 lt 49)
+  let inside_src[section] = (ones2 gt 0)*(ones2 lt 49)
   let section = section + 1
 end
 
-* Report the band and its common-mode shifts
-let band_snk_mv = thr_snk[0]
-let band_src_mv = thr_src[0]
+* Read the coarse sweep, for an edge outside the fine ones
+echo "detector bench: reading the coarse sweep"
+let ones1 = 0
+let ones2 = 0
+let c = 179
+while c < 220
+  let index = floor(mean(time lt (c*20u + 19.825u))*points + 0.5)
+  let ones1 = ones1 + high1[index]
+  let ones2 = ones2 + high2[index]
+  let c = c + 1
+end
+let coarse_snk_mv = -40 + 2*(41 - ones1) - 1
+let coarse_src_mv = -40 + 2*ones2 - 1
+echo "coarse_snk_mv = $&coarse_snk_mv"
+echo "coarse_src_mv = $&coarse_src_mv"
+
+* Report the band and its common-mode shifts; a shift needs both edges inside the fine sweeps
+let band_snk_mv = inside_snk[0]*thr_snk[0] + (1 - inside_snk[0])*coarse_snk_mv
+let band_src_mv = inside_src[0]*thr_src[0] + (1 - inside_src[0])*coarse_src_mv
 let band_half_mv = (abs(band_snk_mv) + abs(band_src_mv) - abs(abs(band_snk_mv) - abs(band_src_mv)))/2
 let shift_snk_up_mv = thr_snk[1] - thr_snk[0]
 let shift_src_up_mv = thr_src[1] - thr_src[0]
@@ -134,10 +150,18 @@ let decide_sweep_us = decide_sweep*1e6
 echo "band_src_mv = $&band_src_mv"
 echo "band_snk_mv = $&band_snk_mv"
 echo "band_half_mv = $&band_half_mv"
-echo "shift_src_up_mv = $&shift_src_up_mv"
-echo "shift_snk_up_mv = $&shift_snk_up_mv"
-echo "shift_src_down_mv = $&shift_src_down_mv"
-echo "shift_snk_down_mv = $&shift_snk_down_mv"
+if inside_src[0]*inside_src[1]*inside_src[2] > 0
+  echo "shift_src_up_mv = $&shift_src_up_mv"
+  echo "shift_src_down_mv = $&shift_src_down_mv"
+else
+  echo "detector bench: a source edge lies outside a fine sweep, so its shifts are not measured"
+end
+if inside_snk[0]*inside_snk[1]*inside_snk[2] > 0
+  echo "shift_snk_up_mv = $&shift_snk_up_mv"
+  echo "shift_snk_down_mv = $&shift_snk_down_mv"
+else
+  echo "detector bench: a sink edge lies outside a fine sweep, so its shifts are not measured"
+end
 echo "sweep_flips = $&flips"
 echo "decide_sweep_us = $&decide_sweep_us"
 
@@ -157,7 +181,8 @@ while c < 179
   let index = floor(mean(time lt (t_rise - 0.2u))*points + 0.5)
   let bit1 = high1[index]
   let bit2 = high2[index]
-  let errors = errors + (bit1 ne want1) + (bit2 ne want2)
+  let index = floor(mean(time lt (t_rise + 2u))*points + 0.5)
+  let errors = errors + (bit1 ne want1) + (bit2 ne want2) + (held1[index] ne want1) + (held2[index] ne want2)
   let window = (time gt t_fall)*(time lt t_rise)
   let t_sink = vecmin(time + 1 - sink_done*window) - t_fall
   let t_source = vecmin(time + 1 - source_done*window) - t_fall
@@ -198,7 +223,7 @@ echo "energy_fj = $&energy_fj"
 echo "pin_energy_fj = $&pin_energy_fj"
 
 * Supply current with CLK held high, averaged over the last 50 us
-let hold = time gt 3650u
+let hold = time gt 4470u
 let pd_leak_pa = -mean(i(vdd_cell)*dt*hold)*points/50u*1e12
 echo "pd_leak_pa = $&pd_leak_pa"
 .endc

@@ -9,15 +9,22 @@ xclkgatenb clkn pd_in vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
 xclkbufp clk_int clkn vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
 xclkbufn clk_int clkn vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
 
-* flip-flop clock and detector phases; PD leaves the detectors in precharge
+* flip-flop clock
 xffclk1p clk_ffb clk_int vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
 xffclk1n clk_ffb clk_int vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
 xffclk2p clk_ff clk_ffb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
 xffclk2n clk_ff clk_ffb vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit, minimum width, L=0.13 leaks least (corner_current.csv Vgs=0)
-xpre1p pre_b clk_int vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; drives the detectors' switch gates, twice the unit
-xpre1n pre_b clk_int vss vss sg13_lv_nmos w=0.3u l=0.13u ; twice the unit
-xpre2p pre pre_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; drives the detectors' switch gates, twice the unit
-xpre2n pre pre_b vss vss sg13_lv_nmos w=0.3u l=0.13u ; twice the unit
+
+* detector phases; PD leaves the detectors in precharge
+* pre switches first and pre_b follows from it, on both edges. In the reverse
+* order the reservoir's bottom plate joined while the resets still held the
+* inverter outputs, which moved the sink edge to +9 mV at fast_hot.
+xpre1p pre_x clk_int vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; taper stage, twice the unit; off in PD, so long
+xpre1n pre_x clk_int vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
+xpre2p pre pre_x vdd vdd sg13_lv_pmos w=1.12u l=0.13u ; kit inverter size against about 62 fF of drawn gates and wiring; on in PD
+xpre2n pre pre_x vss vss sg13_lv_nmos w=0.5u l=0.13u ; the falling edge that starts evaluation, a few ns into 62 fF; leaks 5 pA in PD at typical
+xpre3p pre_b pre vdd vdd sg13_lv_pmos w=1.12u l=0.5u ; about 35 fF on pre_b; off in PD, so L=0.5 (0.11 nA/um at fast_hot against 0.77 at L=0.13)
+xpre3n pre_b pre vss vss sg13_lv_nmos w=0.3u l=0.13u ; twice the unit, on in PD
 
 * power-down receiver
 xpdrxp pd_b pd_in vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; logic unit, L=0.5 leaks a fifth of L=0.13 (corner_current.csv Vgs=0)
@@ -45,6 +52,7 @@ cw1 clk_int vss 1f
 cw2 clk_ff vss 1f
 cw3 pre vss 2f
 cw4 pre_b vss 2f
+cw11 pre_x vss 1f
 cw5 pd vss 2f
 cw6 pd_b vss 2f
 cw7 src vss 1f

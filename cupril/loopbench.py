@@ -37,10 +37,18 @@ class Waveforms:
             raise measure.MeasureError(f"{path}: {len(names)} names but rows of another width")
         if not np.all(np.isfinite(data)):
             raise measure.MeasureError(f"{path}: a value is not finite")
-        self.columns = {name.lower(): data[:, k] for k, name in enumerate(names)}
+        # Two points closer than the printed digits share a time; keep the later one
+        lowered = [name.lower() for name in names]
+        if "time" not in lowered:
+            raise measure.MeasureError(f"{path}: no time column")
+        step = np.diff(data[:, lowered.index("time")])
+        if np.any(step < 0):
+            raise measure.MeasureError(f"{path}: time goes back")
+        data = data[np.append(step > 0, True)]
+        self.columns = {name: data[:, k] for k, name in enumerate(lowered)}
         self.time = self.column("time")
-        if np.any(np.diff(self.time) <= 0):
-            raise measure.MeasureError(f"{path}: time does not rise")
+        if self.time.size < 2:
+            raise measure.MeasureError(f"{path}: fewer than two distinct times")
 
     def column(self, name):
         try:

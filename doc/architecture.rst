@@ -5,9 +5,44 @@ Cupril holds RE at VREF with one-clock charge packets into CE, and the packet
 count is the output. Two floating-inverter sign detectors decide on every
 clock, two flip-flops register the decisions, and the output stage fires a
 source packet (I_P) or a sink packet (I_N) for exactly one clock. This page
-describes the output stage, the bias, the wake after power-down and the
-benches as built. The review entries behind each change are in
+describes the sign detectors, the output stage, the bias, the wake after
+power-down and the benches as built. The review entries behind each change are in
 doc/design_review.rst, and the failures met on the way in doc/failures.rst.
+
+Sign detectors
+--------------
+
+Each detector is a pair of floating inverters, one on VREF and one on RE,
+fed from a 60 fF MIM reservoir that is charged to VDD while CLK is high and
+floats while CLK is low. The inverter outputs are reset to VREF in
+precharge, and a latch fed from the reservoir's top compares them during
+evaluation. A width ratio in one inverter of each detector sets its edge:
++2.6 mV (sink) and -2.6 mV (source) of RE - VREF at typical. An SR latch
+holds the decision for the flip-flops until the next evaluation.
+
+The decision is taken within the first few hundred nanoseconds of
+evaluation, while the reservoir's rails move by some 0.2 V, so it depends on
+everything that couples to the two inverter outputs and latch nodes in that
+window:
+
+* ``pre`` switches first and ``pre_b`` follows from it, on both edges, from
+  drivers sized for the drawn load (about 62 fF on ``pre`` and 35 fF on
+  ``pre_b``). In the other order the reservoir's bottom plate joins while the
+  resets still hold the inverter outputs.
+* Each detector is drawn as a reference half and its mirror image about the
+  detector's axis. The shared devices (reservoir, charge, clear, feed and
+  latch supply devices) are split into one half per side, the hold latch's
+  second side carries an always-on series PMOS and an always-off NMOS in
+  place of the clear devices, and the two cross-coupled pairs cross at the
+  axis on Metal4 and Metal5. Every net of one half then sees the same
+  wiring as its mirror net, apart from the crossings and the nets that are
+  static during evaluation (VREF, RE, ``clear`` and VSS).
+* The reservoir holds 36 fC at 0.6 V, so that the latch resolves at fast_hot
+  before the drawn load has drained it.
+
+The schematic carries the drawn cell's wiring as estimated loads: every
+coupling of 0.2 fF or more between two nets, and the rest to VSS, written by
+``layout/wire_loads.py`` from the extraction at typical.
 
 Output stage
 ------------
@@ -154,8 +189,9 @@ The flip-flops' clear is ``ready`` inverted, so power-down (which holds
 impedance. The same signal clears the detectors' hold latches, which
 otherwise have no defined state while the detectors sit in precharge: the
 operating point in power-down could find a hold latch at its balance point,
-drawing 19 nA. The CLK and PD receivers, the clock gating in power-down and the
-packet decode are as planned.
+drawing 19 nA. The detector phases are described with the detectors above.
+The CLK and PD receivers, the clock gating in power-down and the packet
+decode are as planned.
 
 Simulation
 ----------

@@ -451,3 +451,22 @@ schematic at each corner.
        At 37 C the codes nearest 30 nA are 2 (source and sink) at fast_hot,
        at the reach limit of two codes from either end.
      - outstage bench (outstage_trim_reach)
+
+Review of the redrawn sign detector pair
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Entry
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At fast_hot the sink edge moves 2 mV per ns of ``pre_b`` lag (2.2 ns
+       built); a hold dummy leaks 0.13 nA at ff, 60 C in power-down.
+     - moderate
+     - Open; needs a bounded designed lag.
+     - detector bench

@@ -417,6 +417,71 @@ not hold its output: its difference peaks 0.2 to 1 us into the evaluation and
 falls to tens of microvolts by its end, so a latch strobed at the next edge
 would see almost nothing. This is open.
 
+Drawn detector pair out of band under the macro's phases
+--------------------------------------------------------
+
+Driven as the macro drives it, through the phase logic and both decision
+flip-flops, the first drawn pair lost regulation: from its extracted netlist
+the detector edges lay at -37 mV and beyond +40 mV at typical, and neither
+detector fired within +-40 mV at fast_hot, against +-2.6 mV designed. The
+detector bench then drove the pair from a chain of kit-sized inverters, and
+the loop benches simulate the schematic, so no row had seen it. The bench now
+drives the pair through ``cupril_logic`` and two ``cupril_dff``, sweeps
++-40 mV coarsely beside its fine sweeps, and signoff/dbamp.toml holds the
+extracted band edges and the loop with the drawn pair.
+
+Three causes were found with a ramp deck of 2 mV steps:
+
+1. Unequal wiring on the two halves of each detector. The channel router
+   gave x_ref_sink 1.92 fF to sp_sink and 0.58 fF to sn_sink, and x_re_sink
+   1.46 fF and 2.46 fF. The reservoir's rails move by about 0.2 V at the
+   start of evaluation, so the two inverter outputs took different charges.
+   With every coupling of the extraction averaged over each pair of mirror
+   nets, the same deck gave -1 to +5 mV at typical.
+2. The phase order. The logic drove ``pre_b`` first and ``pre`` from it
+   (0.3 um devices, PMOS at L = 0.5 um), so the reservoir's bottom plate
+   joined while the resets still held the inverter outputs. The schematic
+   pair alone moved its sink edge to about +9 mV at fast_hot. With ``pre``
+   first and ``pre_b`` from it, the schematic gave edges between 2 and 4 mV
+   at every corner.
+3. The drawn load on the latch. With 8 fF on each inverter output and 14 fF
+   on each latch output, against 1 fF estimates, the latch fed from the
+   30 fF reservoir did not resolve at fast_hot before the reservoir ran down:
+   one latch output stalled at 0.25 V with the latch supply at 0.38 V after
+   1 us. Feeding the latch from VDD fixed fast_hot but moved the slow_cold
+   edges to +7 and +11 mV; a 60 fF reservoir fixed it at every corner.
+
+With the mend the detector bench gives, from the extracted pair, -2.125 and
++2.375 mV at typical, -2.375 and +1.875 mV at slow_cold and -2.125 and
++3.625 mV at fast_hot, with no wrong decision, in local ``signoff sim`` runs
+of this tree. The loop with the drawn pair (the rest schematic, +10 nA, no
+mismatch, sink ratio 1.049) gives a mean RE - VREF of -1.80 mV at typical
+over the last 32 of 114 clocks, -0.11 mV at fast_hot and -2.46 mV at
+slow_cold over the last 32 of 300 clocks. The sink
+edge of the schematic stays 0.5 mV above the extracted one at fast_hot
+(4.125 mV), with every coupling of the extraction in the schematic or the
+kit's post-layout device mode alike, and the ratio that moves one into its
+window moves the other out, so the schematic row stays open. Putting the
+sink ratio in the reference half moved neither edge.
+
+The mend: each detector is drawn as a reference half and its mirror image,
+with the shared devices split between the halves, always-on and always-off
+devices on the hold latch's second side, and the two cross-coupled pairs
+crossing at the axis; ``pre`` switches first and ``pre_b`` follows from it;
+the reservoir is 60 fF; the sink width ratio is 1.044; and the schematic
+carries the drawn cell's couplings (``make wire-loads``). The kit's bench buffer on CLK was replaced by a
+1 kOhm source, because the detector bench stopped with 'timestep too small'
+at slow_cold inside the buffer's first stage.
+
+A review of the change found that at fast_hot the sink edge moves by about
+2 mV for each nanosecond of lag between ``pre`` and ``pre_b`` (2.2 ns with
+the drivers as built), so the edge's margin there rests on the drivers'
+sizes. A designed lag with a bounded minimum is not built yet. The review
+also found that each always-off device on a hold latch's second side leaks
+0.13 nA at ff and 60 C through that side's pull-up in power-down (the
+stretch row of power-down current); at typical the logic, flip-flops and
+pair draw 0.10 nA in power-down.
+
 Rows still open
 ---------------
 
@@ -488,8 +553,8 @@ end the run).
        denser cascode, 3.56% once the bias core runs at three times the line
        unit (Packet mismatch on the sink path).
    * - detector_band_mismatch
-     - 0.625 mV in the third design; 0.125 mV in the cells as committed
-     - The committed cell (8/4 um NMOS, 4/2 um PMOS, 1/1 um latch inputs):
+     - 0.625 mV in the third design of the first detector cell
+     - The first cell (8/4 um NMOS, 4/2 um PMOS, 1/1 um latch inputs):
        0.125 mV, 7 of 16 samples out. Inverters grown to 24/12 and 12/6 um:
        0.125 mV, 10 of 16 out, because the pre-amplifier's gain fell and the
        latch's own offset took over. Longer inverters (8/16 and 4/8 um) with
@@ -497,10 +562,12 @@ end the run).
        divided by a pre-amplifier gain near 4, carries much of the offset;
        the band must come from one comparator whose offset moves only its
        centre.
-   * - detector_decisions (extracted, signoff/dbamp.toml)
-     - 21 wrong decisions at slow_cold and 12 at fast_hot, none at typical
-     - One drawn version, redrawn with the hold latches' clear; the
-       schematic makes none at every corner.
+   * - detector_band_sink (schematic)
+     - 4.125 mV at fast_hot, local ``signoff sim`` of this tree
+     - Sink ratio 1.049 and 1.044, the ratio in either half, every extracted
+       coupling in the schematic and the kit's post-layout device mode
+       (Drawn detector pair out of band under the macro's phases). The
+       extracted pair meets the row at every corner.
    * - outstage_compliance (extracted, signoff/outstage.toml)
      - +23.8% at typical and -17.6% at slow_cold with the faster bias, in the
        clean-clone CI run; -0.74%, -0.93% and -0.85% with the earlier bias

@@ -226,11 +226,14 @@ class Row:
         self.width = max(d.bbox.right for d in devices)
 
 
-def stack(drawing, rows, ports, pairs=(), apart=()):
+def stack(drawing, rows, ports, pairs=(), apart=(), reach=None, keep_out=()):
     """Stack the rows with a channel of Metal3 tracks under and over each, join every net's
     terminals in a channel on one track, and join a net's tracks in several channels on a Metal4 spine.
     The two nets of a pair get tracks of one length. Neither a pair's nor two nets kept apart have
-    neighbouring tracks or spines."""
+    neighbouring tracks or spines. reach maps a channel to (net, x) points that a net's track there
+    must reach, with no stub; no spine stands in a keep_out range. drawing.track_y keeps the height
+    of every track by (channel, net)."""
+    reach = reach or {}
     partners = {}
     for a, b in [*pairs, *apart]:
         partners.setdefault(a, set()).add(b)
@@ -246,9 +249,13 @@ def stack(drawing, rows, ports, pairs=(), apart=()):
                 for net, x, y in getattr(device, side):
                     terminals.setdefault(net, []).append((x + row.x, y))
             channels.append(terminals)
+    for k, points in reach.items():
+        for net, _ in points:
+            channels[k].setdefault(net, [])
 
     # Give each net that several channels hold a spine column near its terminals
     blocked = [(row.x + d.bbox.left - PITCH, row.x + d.bbox.right + PITCH) for row in rows for d in row.devices if d.blocks_metal4]
+    blocked += list(keep_out)
     spines, taken = {}, []
     for net in sorted({n for c in channels for n in c}):
         used = [k for k, c in enumerate(channels) if net in c]
@@ -268,10 +275,11 @@ def stack(drawing, rows, ports, pairs=(), apart=()):
     # Pack each channel's tracks left edge first, from the row outwards, pairs at equal length and a track
     # apart. Nets of pairs go first, so that they get the tracks nearest the row and the shortest stubs.
     tracks = []
-    for terminals in channels:
+    for k, terminals in enumerate(channels):
         spans = {}
         for net, points in terminals.items():
-            xs = [x for x, _ in points] + [spines.get(net, points[0][0])]
+            xs = [x for x, _ in points] + [x for name, x in reach.get(k, ()) if name == net]
+            xs.append(spines.get(net, xs[0]))
             spans[net] = (min(xs), max(max(xs), min(xs) + 0.3))
         for a, b in pairs:
             if a in spans and b in spans:
@@ -293,6 +301,7 @@ def stack(drawing, rows, ports, pairs=(), apart=()):
 
     # Set each row's height and draw the tracks and stubs
     y, levels = 0.0, {}
+    drawing.track_y = {}
     for number, row in enumerate(rows):
         for side in ("below", "above"):
             k = 2 * number + (side == "above")
@@ -304,6 +313,7 @@ def stack(drawing, rows, ports, pairs=(), apart=()):
             for net, track in assigned.items():
                 track_y = base + MARGIN + (track if side == "above" else count - 1 - track) * PITCH
                 levels.setdefault(net, []).append(track_y)
+                drawing.track_y[(k, net)] = track_y
                 drawing.wire("Metal3", spans[net][0], track_y, spans[net][1], track_y)
                 for x, stub_y in channels[k][net]:
                     drawing.wire("Metal2", x, stub_y + row.y, x, track_y)

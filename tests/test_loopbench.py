@@ -39,6 +39,18 @@ def test_missing_vector_and_garbled_file(tmp_path):
         loopbench.Waveforms(bad)
     with pytest.raises(measure.MeasureError):
         loopbench.Waveforms(tmp_path / "absent.dat")
+    backwards = tmp_path / "backwards.dat"
+    backwards.write_text("time v(clk)\n0 1\n2e-6 0\n1e-6 1\n")
+    with pytest.raises(measure.MeasureError):
+        loopbench.Waveforms(backwards)
+
+
+def test_repeated_time_keeps_the_later_point(tmp_path):
+    path = tmp_path / "repeated.dat"
+    path.write_text("time v(clk)\n0 0\n1e-6 0.2\n1e-6 0.7\n2e-6 1\n")
+    waves = loopbench.Waveforms(path)
+    assert list(waves.time) == [0, 1e-6, 2e-6]
+    assert list(waves.column("v(clk)")) == [0, 0.7, 1]
 
 
 def test_ripple_counts_shares(tmp_path):

@@ -43,9 +43,10 @@ fast_hot start-up run and one source mismatch sample); signoff/pending gives
 its figures. Rows marked "fine" come from `make fine-loop`
 (doc/records/fine_loop.csv), which runs the loop benches with reltol 1e-4 and
 0.1 us steps outside CI. The sign detectors and the output stage are also
-drawn (`layout/`), and `signoff/dbamp.toml` and `signoff/outstage.toml`
-simulate their extracted netlists on one row each; the loop benches still
-simulate the schematics. No figure comes from the model, which is not written
+drawn (`layout/`). `signoff/outstage.toml` simulates the extracted output
+stage, and `signoff/dbamp.toml` the extracted detector pair, both in the
+detector bench and in the loop with the other blocks schematic; the other
+loop benches still simulate the schematics. No figure comes from the model, which is not written
 yet. `signoff/pending` lists every row that is not met and why, and
 doc/failures.rst gives the attempts behind each.
 
@@ -66,10 +67,12 @@ doc/failures.rst gives the attempts behind each.
 | power-down current | 1 nA | 0.190 nA | | 5.52 nA (stretch) | met at typical |
 | bias reference current | 0.5 to 4 nA | | 0.92 nA (lowest) | 2.31 nA (highest) | met |
 | bias start-up after a supply ramp and PD release | 200 us | | 167.8 us (slowest) | 93.8 us | met |
-| detector no-fire band, source and sink edge | 1.8 to 3.7 mV | -2.63, +2.63 mV | -2.63, +2.13 mV | -2.88, +3.63 mV | met |
+| detector no-fire band, source and sink edge, extracted pair driven by the macro's phase logic (dbamp.toml, local run of this tree) | 1.8 to 3.7 mV | -2.13, +2.38 mV | -2.38, +1.88 mV | -2.13, +3.63 mV | met |
+| detector no-fire band, schematic with the drawn cell's wire loads (local run of this tree) | 1.8 to 3.7 mV | | | sink +4.13 mV | open at fast_hot |
 | detector band under mismatch, 16 samples | 1.8 mV | 0.13 mV worst | | | open |
 | detector decisions over idle, source and sink runs | no error | 0 (also at 0.55 V and 0.7 V) | 0 | 0 | met |
-| detector decisions, extracted layout (dbamp.toml) | no error | 0 | 21 | 12 | open |
+| detector decisions, extracted layout (dbamp.toml, local run of this tree) | no error | 0 | 0 | 0 | met |
+| RE offset at +10 nA with the drawn pair in the loop, no mismatch (dbamp.toml, local runs, sink ratio 1.049) | 20 mV | -1.80 mV | -2.46 mV (300 clocks) | -0.11 mV | met |
 | detector decision margin, kickback | 1 us, 0.5 mV | 9.77 us, 0.12 mV | 8.42 us | | met |
 | largest trim step | 5.5% | | | 5.44% (largest) | met |
 | trim span, code 0 and code 15 over mid-code | 0.73, 1.37 | | 0.713, 1.413 (worst) | | met |
@@ -99,9 +102,9 @@ it.
 
 | Cell | What it holds |
 |---|---|
-| `cells/cupril_dbamp.spice` | source and sink detectors: floating inverter pairs on 30 fF MIM reservoirs, latches driven by the pre-amplifier outputs, hold latches cleared until ready |
+| `cells/cupril_dbamp.spice` | source and sink detectors: floating inverter pairs on 60 fF MIM reservoirs, latches driven by the pre-amplifier outputs, hold latches cleared until ready, and the drawn cell's wire loads (`make wire-loads`) |
 | `cells/cupril_dff.spice` | static master-slave flip-flop with clear |
-| `cells/cupril_logic.spice` | CLK and PD receivers on VDD, clock gating in power-down, detector phases, packet decode |
+| `cells/cupril_logic.spice` | CLK and PD receivers on VDD, clock gating in power-down, detector phases (`pre` first, `pre_b` from it), packet decode |
 | `cells/cupril_lshift.spice` | current-limited level shifter from VDD to VDDL with no static current |
 | `cells/cupril_outstage.spice` | source path: PMOS 1:20 mirror with the trim branches built in; sink path: PMOS ratio trim and thick-oxide 1:10 mirror; cascodes switched at their gates, replica cascode bias, kick-cancelling overlap devices |
 | `cells/cupril_bias.spice` | beta multiplier on rhigh, start-up injector with its sense node, thick-oxide power-down pulls, reference branches, ready after a current-tracking and a threshold delay |
@@ -111,8 +114,11 @@ it.
 
 ## Layout
 
-The sign detector pair (89 x 52 um) and the output stage (about 685 x 525 um)
-are drawn by `make layout`, DRC-clean on the kit's deck and matched by LVS.
+The sign detector pair (about 73 x 93 um) and the output stage (about
+685 x 525 um) are drawn by `make layout`, DRC-clean on the kit's deck and
+matched by LVS. Each detector is a reference half and its mirror image, so
+that its two inverter outputs and latch nodes see the same wiring; the sink
+detector is the lower one.
 The images are rendered by `doc/layout_image.py` from those GDS files.
 
 ![Sign detector pair](doc/cupril_dbamp.png)
