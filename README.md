@@ -58,7 +58,7 @@ doc/failures.rst gives the attempts behind each.
 | re_ripple, rms at +1 nA | 5 mV | 0.79 mV | 0.63 mV (fine) | 1.69 mV | open |
 | loop_chatter, sink packets per clock at +1 nA | 1% | 0% | 0% (fine) | 0% | open |
 | loop_stability, clocks to settle after a 20 mV step | 48 | 7 | 12 (fine) | 97 | open |
-| wake_settle, RE 96 clocks after release | 5 mV | run stops | 1.68 mV (fine) | run stops | open |
+| wake_settle, RE 96 clocks after release at +1 nA | 5 mV | run stops | 1.68 mV (fine) | run stops | open |
 | re_offset, 16 samples each corner | | -0.07 to 3.76 mV (5 runs finish) | -126 to -61 mV (11) | 0.89 to 13.9 mV (13) | open |
 | power_active | 40 nW | 15.0 nW | 12.0 nW (fine) | | met at typical |
 | range, gain_trimmed | | calibration runs stop | | | open |
@@ -76,7 +76,7 @@ doc/failures.rst gives the attempts behind each.
 | detector decision margin, kickback | 1 us, 0.5 mV | 9.77 us, 0.12 mV | 8.42 us | | met |
 | largest trim step | 5.5% | | | 5.44% (largest) | met |
 | trim span, code 0 and code 15 over mid-code | 0.73, 1.37 | | 0.713, 1.413 (worst) | | met |
-| codes left beyond the one nearest 30 nA at 37 C | 2 | 7 | 2 | 2 | met (separate runs of the outstage bench after the last bias change) |
+| codes left beyond the one nearest 30 nA at 37 C | 2 | 7 | 2 | 2 | met on the schematic (separate runs of the outstage bench after the last bias change); on the drawn stage the source packet at code 0 is above 30 nA at fast_hot and 37 C, so the trim cannot reach its target there |
 | packet charge over CE compliance | 1% | | | -0.93% (worst) | met |
 | packet charge over CE compliance, extracted layout (outstage.toml, clean-clone CI run) | 1% | +23.8% | -17.6% | | open: the runs land in two states with the faster bias |
 | packet change from the drain kick | 0.5% | | -2.28% | 0.45% | open at slow_cold |
@@ -147,7 +147,8 @@ Bias WE and feed VREF, then release PD with CLK running. The decimator blanks
 the first 96 clocks after the release and then reports p - n over each window
 of M = 256 << m_sel clocks, with a one-clock valid pulse. Multiply the count
 by the trimmed packet current and divide by M to get the faradaic current.
-Trim each code at 37 C with `cupril/trim.py`, which calibrates the loop at
+The 96 blanked clocks are shown to cover the wake at +1 nA only, and
+recovery at larger currents is not recorded yet. Trim each code at 37 C with `cupril/trim.py`, which calibrates the loop at
 +15 nA and -15 nA and searches the code that puts each packet current nearest
 30 nA.
 
