@@ -553,7 +553,8 @@ end the run).
        denser cascode, 3.56% once the bias core runs at three times the line
        unit (Packet mismatch on the sink path).
    * - detector_band_mismatch
-     - 0.625 mV in the third design of the first detector cell
+     - 0.625 mV, 8 of 16 samples under 1.8 mV, with the redrawn pair in the
+       clean-clone CI run; 0.625 mV in the third design of the first cell
      - The first cell (8/4 um NMOS, 4/2 um PMOS, 1/1 um latch inputs):
        0.125 mV, 7 of 16 samples out. Inverters grown to 24/12 and 12/6 um:
        0.125 mV, 10 of 16 out, because the pre-amplifier's gain fell and the
@@ -562,6 +563,11 @@ end the run).
        divided by a pre-amplifier gain near 4, carries much of the offset;
        the band must come from one comparator whose offset moves only its
        centre.
+   * - detector_decisions_supply
+     - no figure at typical and 0.7 V: the run stops at 2.29 ms in the
+       clean-clone CI run; none wrong at 0.55 V
+     - Convergence attempts as listed below; a local run of the same cell
+       with the sink ratio at 1.049 finished with no wrong decision.
    * - detector_band_sink (schematic)
      - 4.125 mV at fast_hot, local ``signoff sim`` of this tree
      - Sink ratio 1.049 and 1.044, the ratio in either half, every extracted

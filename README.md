@@ -64,15 +64,15 @@ doc/failures.rst gives the attempts behind each.
 | range, gain_trimmed | | calibration runs stop | | | open |
 | CPU of one loop clock (ripple bench, printed) | | 3.30 s | | 3.04 s | printed, machine shared |
 | `ready` after PD release (startup bench) | | 419 us | 830 us | 335 us | printed |
-| power-down current | 1 nA | 0.190 nA | | 5.52 nA (stretch) | met at typical |
+| power-down current (clean-clone CI run) | 1 nA | 0.211 nA | | 6.09 nA (stretch) | met at typical |
 | bias reference current | 0.5 to 4 nA | | 0.92 nA (lowest) | 2.31 nA (highest) | met |
 | bias start-up after a supply ramp and PD release | 200 us | | 167.8 us (slowest) | 93.8 us | met |
-| detector no-fire band, source and sink edge, extracted pair driven by the macro's phase logic (dbamp.toml, local run of this tree) | 1.8 to 3.7 mV | -2.13, +2.38 mV | -2.38, +1.88 mV | -2.13, +3.63 mV | met |
-| detector no-fire band, schematic with the drawn cell's wire loads (local run of this tree) | 1.8 to 3.7 mV | | | sink +4.13 mV | open at fast_hot |
-| detector band under mismatch, 16 samples | 1.8 mV | 0.13 mV worst | | | open |
-| detector decisions over idle, source and sink runs | no error | 0 (also at 0.55 V and 0.7 V) | 0 | 0 | met |
-| detector decisions, extracted layout (dbamp.toml, local run of this tree) | no error | 0 | 0 | 0 | met |
-| RE offset at +10 nA with the drawn pair in the loop, no mismatch (dbamp.toml, local runs, sink ratio 1.049) | 20 mV | -1.80 mV | -2.46 mV (300 clocks) | -0.11 mV | met |
+| detector no-fire band, source and sink edge, extracted pair driven by the macro's phase logic (dbamp.toml, clean-clone CI run) | 1.8 to 3.7 mV | -2.13, +2.38 mV | -2.38, +1.88 mV | -2.13, +3.63 mV | met |
+| detector no-fire band, schematic with the drawn cell's wire loads (clean-clone CI run) | 1.8 to 3.7 mV | -2.38, +2.63 mV | -2.63, +2.13 mV | -2.38, +4.13 mV | open at fast_hot |
+| detector band under mismatch, 16 samples (clean-clone CI run) | 1.8 mV | 0.63 mV worst, 8 under 1.8 mV | | | open |
+| detector decisions over idle, source and sink runs (clean-clone CI run) | no error | 0 (also at 0.55 V; the 0.7 V run stops) | 0 | 0 | open at 0.7 V |
+| detector decisions, extracted layout (dbamp.toml, clean-clone CI run) | no error | 0 | 0 | 0 | met |
+| RE offset at +10 nA with the drawn pair in the loop, no mismatch (dbamp.toml; clean-clone CI run at typical and fast_hot, local runs with the sink ratio at 1.049 at slow_cold) | 20 mV | -1.80 mV | -91.1 mV over clocks 83 to 114, -2.46 mV over 300 clocks | -0.38 mV | open at slow_cold (wake) |
 | detector decision margin, kickback | 1 us, 0.5 mV | 9.77 us, 0.12 mV | 8.42 us | | met |
 | largest trim step | 5.5% | | | 5.44% (largest) | met |
 | trim span, code 0 and code 15 over mid-code | 0.73, 1.37 | | 0.713, 1.413 (worst) | | met |
