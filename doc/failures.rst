@@ -454,10 +454,11 @@ Three causes were found with a ramp deck of 2 mV steps:
 With the mend the detector bench gives, from the extracted pair, -2.125 and
 +2.375 mV at typical, -2.375 and +1.875 mV at slow_cold and -2.125 and
 +3.625 mV at fast_hot, with no wrong decision, in local ``signoff sim`` runs
-of this tree. The loop with the drawn pair (the rest schematic, +10 nA, no
-mismatch, sink ratio 1.049) gives a mean RE - VREF of -1.80 mV at typical
-over the last 32 of 114 clocks, -0.11 mV at fast_hot and -2.46 mV at
-slow_cold over the last 32 of 300 clocks. The sink
+of this tree, and the same in the clean-clone CI run of 91e801b. The loop
+with the drawn pair (the rest schematic, +10 nA, no mismatch) gives a mean
+RE - VREF over the last 32 of 114 clocks of -1.80 mV at typical, -0.38 mV at
+fast_hot and -84.1 mV at slow_cold in that CI run; a local run of 300 clocks
+at slow_cold with the sink ratio at 1.049 gives -2.46 mV. The sink
 edge of the schematic stays 0.5 mV above the extracted one at fast_hot
 (4.125 mV), with every coupling of the extraction in the schematic or the
 kit's post-layout device mode alike, and the ratio that moves one into its
@@ -568,6 +569,14 @@ end the run).
        clean-clone CI run; none wrong at 0.55 V
      - Convergence attempts as listed below; a local run of the same cell
        with the sink ratio at 1.049 finished with no wrong decision.
+   * - re_offset_drawn (extracted pair in the loop, signoff/dbamp.toml)
+     - -84.1 mV at slow_cold over clocks 83 to 114 in the clean-clone CI run
+       of 91e801b; -1.80 mV at typical and -0.38 mV at fast_hot
+     - The bench at 114 clocks: RE is still climbing back at 0.66 mV a clock
+       from the drift before ``ready`` (clock 43). A local 300-clock run
+       (``--at stop_time=6m``, sink ratio 1.049) gives -2.46 mV, but at that
+       length the CI run passed signoff's 30-minute limit. The row waits on
+       the wake at slow_cold (wake_envelope).
    * - detector_band_sink (schematic)
      - 4.125 mV at fast_hot, local ``signoff sim`` of this tree
      - Sink ratio 1.049 and 1.044, the ratio in either half, every extracted
