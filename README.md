@@ -72,7 +72,7 @@ doc/failures.rst gives the attempts behind each.
 | detector band under mismatch, 16 samples (clean-clone CI run) | 1.8 mV | 0.63 mV worst, 8 under 1.8 mV | | | open |
 | detector decisions over idle, source and sink runs (clean-clone CI run) | no error | 0 (also at 0.55 V; the 0.7 V run stops) | 0 | 0 | open at 0.7 V |
 | detector decisions, extracted layout (dbamp.toml, clean-clone CI run) | no error | 0 | 0 | 0 | met |
-| RE offset at +10 nA with the drawn pair in the loop, no mismatch (dbamp.toml; clean-clone CI run at typical and fast_hot, local runs with the sink ratio at 1.049 at slow_cold) | 20 mV | -1.80 mV | -91.1 mV over clocks 83 to 114, -2.46 mV over 300 clocks | -0.38 mV | open at slow_cold (wake) |
+| RE offset at +10 nA with the drawn pair in the loop, no mismatch (dbamp.toml, clean-clone CI run of 91e801b; 300 clocks in a local run with the sink ratio at 1.049) | 20 mV | -1.80 mV | -84.1 mV over clocks 83 to 114, -2.46 mV over 300 clocks | -0.38 mV | open at slow_cold (wake) |
 | detector decision margin, kickback | 1 us, 0.5 mV | 9.77 us, 0.12 mV | 8.42 us | | met |
 | largest trim step | 5.5% | | | 5.44% (largest) | met |
 | trim span, code 0 and code 15 over mid-code | 0.73, 1.37 | | 0.713, 1.413 (worst) | | met |
