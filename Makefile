@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cupril.toml
 COSIM_DIR := build/cosim
 
-.PHONY: all requirements test loop signoff sizing electrode layout wire-loads cosim cosim-demo decimator-bench flow flow-bench fine-loop clean \
+.PHONY: all requirements test loop signoff sizing electrode layout wire-loads cosim cosim-demo decimator-bench flow flow-bench fine-loop drawn-loop clean \
 	$(COSIM_DIR)/decimator_cosim.spice
 
 all: cosim
@@ -53,6 +53,11 @@ signoff: requirements cosim layout
 # the other corners (generated, committed)
 fine-loop: requirements cosim
 	$(PYTHON) -m cupril.fine_record
+
+# The loop with the drawn detector pair at slow_cold over 300 clocks, where it is still
+# recovering from the wake at the end of CI's 114 clocks (generated, committed)
+drawn-loop: requirements cosim layout
+	$(PYTHON) -m cupril.drawn_record
 
 # Device tables for sizing (generated, committed)
 sizing:

@@ -16,9 +16,10 @@ Each detector is a pair of floating inverters, one on VREF and one on RE,
 fed from a 60 fF MIM reservoir that is charged to VDD while CLK is high and
 floats while CLK is low. The inverter outputs are reset to VREF in
 precharge, and a latch fed from the reservoir's top compares them during
-evaluation. A width ratio in one inverter of each detector sets its edge:
-+2.6 mV (sink) and -2.6 mV (source) of RE - VREF at typical. An SR latch
-holds the decision for the flip-flops until the next evaluation.
+evaluation. A width ratio in one inverter of each detector sets its edge,
+1.050 for the sink and 1.0638 for the source detector: +2.6 mV and -2.1 mV
+of RE - VREF at typical on the extracted pair. An SR latch holds the
+decision for the flip-flops until the next evaluation.
 
 The decision is taken within the first few hundred nanoseconds of
 evaluation, while the reservoir's rails move by some 0.2 V, so it depends on
@@ -28,17 +29,18 @@ window:
 * ``pre`` switches first and ``pre_b`` follows from it, on both edges, from
   drivers sized for the drawn load (about 62 fF on ``pre`` and 35 fF on
   ``pre_b``). In the other order the reservoir's bottom plate joins while the
-  resets still hold the inverter outputs.
-* Each detector is drawn as a reference half and its mirror image about the
-  detector's axis. The shared devices (reservoir, charge, clear, feed and
-  latch supply devices) are split into one half per side, the hold latch's
-  second side carries an always-on series PMOS and an always-off NMOS in
-  place of the clear devices, and the two cross-coupled pairs cross at the
-  axis on Metal4 and Metal5. Every net of one half then sees the same
-  wiring as its mirror net, apart from the crossings and the nets that are
-  static during evaluation (VREF, RE, ``clear`` and VSS).
-* The reservoir holds 36 fC at 0.6 V, so that the latch resolves at fast_hot
-  before the drawn load has drained it.
+  resets still hold the inverter outputs. The lag of ``pre_b`` must stay
+  short at fast_hot: it is 1.8 ns there, and at 3.3 ns the reservoir ran
+  down before the source detector's latch resolved. The route from the
+  logic to the pair must therefore add no more than about 20 fF to each
+  phase line (2.3 ns).
+* A 2 pF MIM filter from each input to VSS takes up the kickback of the
+  four inverters at the start of evaluation. Without it the band followed
+  the source resistances of VREF (10 kOhm) and RE (18.5 kOhm to 37 kOhm of
+  solution). With 18.5 kOhm on RE its centre moved by +1.25 mV at fast_hot
+  against ideal sources, because the two inputs recovered at different
+  rates. The filter puts a pole at about 2 MHz on RE, far above the loop's
+  50 kHz clock.
 
 The schematic carries the drawn cell's wiring as estimated loads: every
 coupling of 0.2 fF or more between two nets, and the rest to VSS, written by

@@ -468,5 +468,39 @@ Review of the redrawn sign detector pair
      - At fast_hot the sink edge moves 2 mV per ns of ``pre_b`` lag (2.2 ns
        built); a hold dummy leaks 0.13 nA at ff, 60 C in power-down.
      - moderate
-     - Open; needs a bounded designed lag.
+     - 2 pF input filters; ``pre_b`` driver doubled (1.8 ns). Leak open.
+     - detector bench, detector_phase_lag
+
+Review of the input filters
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Entry
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - In the loop RE sees 37 kOhm at the decision's time scale (the
+       working electrode's double layer holds the far end), not the
+       bench's 18.5 kOhm; the sink edge rose 0.25 mV at fast_hot.
+     - low
+     - The detector bench drives RE through 37 kOhm.
      - detector bench
+   * - F2
+     - The lag of ``pre_b`` is 1.8 ns at fast_hot against about 3.2 ns where
+       the band fails; 20 fF more on each phase line gave 2.3 ns, and the
+       top-level route is not drawn.
+     - moderate
+     - The lag is printed and held to 2.5 ns at fast_hot; the route must add
+       no more than about 20 fF a line.
+     - detector_phase_lag (signoff/dbamp.toml)
+   * - F3
+     - Under mismatch at fast_hot two samples gave -1.375/+4.375 and
+       -3.875/+4.125 mV, outside the 1.8 to 3.7 mV window.
+     - high
+     - None; the band under mismatch is open at typical as well.
+     - detector_band_mismatch (typical only)

@@ -451,37 +451,81 @@ Three causes were found with a ramp deck of 2 mV steps:
    1 us. Feeding the latch from VDD fixed fast_hot but moved the slow_cold
    edges to +7 and +11 mV; a 60 fF reservoir fixed it at every corner.
 
-With the mend the detector bench gives, from the extracted pair, -2.125 and
-+2.375 mV at typical, -2.375 and +1.875 mV at slow_cold and -2.125 and
-+3.625 mV at fast_hot, with no wrong decision, in local ``signoff sim`` runs
-of this tree, and the same in the clean-clone CI run of 91e801b. The loop
-with the drawn pair (the rest schematic, +10 nA, no mismatch) gives a mean
-RE - VREF over the last 32 of 114 clocks of -1.80 mV at typical, -0.38 mV at
-fast_hot and -84.1 mV at slow_cold in that CI run; a local run of 300 clocks
-at slow_cold with the sink ratio at 1.049 gives -2.46 mV. The sink
-edge of the schematic stays 0.5 mV above the extracted one at fast_hot
-(4.125 mV), with every coupling of the extraction in the schematic or the
-kit's post-layout device mode alike, and the ratio that moves one into its
-window moves the other out, so the schematic row stays open. Putting the
-sink ratio in the reference half moved neither edge.
-
-The mend: each detector is drawn as a reference half and its mirror image,
+The first mend drew each detector as a reference half and its mirror image,
 with the shared devices split between the halves, always-on and always-off
 devices on the hold latch's second side, and the two cross-coupled pairs
-crossing at the axis; ``pre`` switches first and ``pre_b`` follows from it;
-the reservoir is 60 fF; the sink width ratio is 1.044; and the schematic
-carries the drawn cell's couplings (``make wire-loads``). The kit's bench buffer on CLK was replaced by a
-1 kOhm source, because the detector bench stopped with 'timestep too small'
-at slow_cold inside the buffer's first stage.
+crossing at the axis. ``pre`` switched first and ``pre_b`` followed from
+it, the reservoir grew to 60 fF, the sink width ratio was 1.044, and the
+schematic took the drawn cell's couplings (``make wire-loads``). The kit's
+bench buffer on CLK was replaced by a 1 kOhm source, because the detector
+bench stopped with 'timestep too small' at slow_cold inside the buffer's
+first stage. In the clean-clone CI run of 91e801b the extracted pair met
+its window at every corner (-2.125/+3.625 mV at fast_hot), but the
+schematic's sink edge lay at +4.125 mV at fast_hot against 3.7 mV, 0.5 mV
+above the extracted one. No sink ratio put both in the window, and the
+ratio in either half, every extracted coupling in the schematic and the
+kit's post-layout device mode changed nothing. A review then found that at
+fast_hot the sink edge moved by about 2 mV for each nanosecond of lag
+between ``pre`` and ``pre_b``.
 
-A review of the change found that at fast_hot the sink edge moves by about
-2 mV for each nanosecond of lag between ``pre`` and ``pre_b`` (2.2 ns with
-the drivers as built), so the edge's margin there rests on the drivers'
-sizes. A designed lag with a bounded minimum is not built yet. The review
-also found that each always-off device on a hold latch's second side leaks
+Two more causes were found with ramp decks of 0.25 mV steps:
+
+4. Kickback through unequal source resistances. At the start of evaluation
+   the four inverters take charge from their inputs, and VREF (10 kOhm) and
+   RE (18.5 kOhm in the bench) recovered at different rates while the latch
+   decided. With ideal sources the schematic's band at fast_hot moved from
+   -2.375/+4.125 mV to -3.125/+2.375 mV. With 1, 2 and 3 pF on both inputs
+   it was -2.625/+3.375, -2.875/+3.125 and -2.875/+2.875 mV.
+5. The reservoir's charge at fast_hot. With ``pre_b`` 3.3 ns behind ``pre``
+   the source detector stopped firing, and at 4.1 ns neither did. While only
+   the PMOS is fed, the inverter outputs rise and the reservoir spends
+   charge, and the winning latch output then reached 0.14 V after 3 us
+   against 0.39 V with the built lag of 2.6 ns. Holding the inverter outputs
+   and latches in reset until ``pre_b`` had switched, through a local
+   inverter, left this limit where it was.
+
+The mend: a 2 pF MIM filter from each input to VSS inside the pair, drawn
+as a column outside each side's spines; the PMOS of the ``pre_b`` driver
+doubled, for 1.8 ns at fast_hot; and the sink ratio at 1.050, which centres
+the sink edges of the schematic and the extracted pair in their window.
+The detector bench now drives RE through 37 kOhm, the two solution
+resistances in series to the held working electrode, as the loop presents
+them during a decision, which moved no edge by more than 0.25 mV. It also
+prints the lag, which signoff/dbamp.toml holds to 2.5 ns at fast_hot.
+
+With the mend, local ``signoff sim`` runs of this tree give these edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - typical
+     - slow_cold
+     - fast_hot
+   * - extracted (signoff/dbamp.toml)
+     - -2.125/+2.625 mV
+     - -2.375/+2.125 mV
+     - -2.375/+3.125 mV
+   * - schematic with the wire loads (signoff/cupril.toml)
+     - -2.375/+2.875 mV
+     - -2.625/+2.375 mV
+     - -2.875/+3.375 mV
+
+No run makes a wrong decision, and the schematic at typical also finishes
+at 0.55 V (-2.625/+2.625 mV) and 0.7 V (-2.625/+3.125 mV). The lag of
+``pre_b`` is 1.79 ns at fast_hot on the extracted pair. The loop with the
+drawn pair (the rest schematic, +10 nA, no mismatch) gives a mean RE - VREF
+over the last 32 of 114 clocks of -1.84 mV at typical and -0.92 mV at
+fast_hot. At slow_cold the same bench gives -92.0 mV, because RE is still
+climbing back from the drift before ``ready`` (clock 43), and ``make
+drawn-loop`` gives -2.60 mV over the last 32 of 300 clocks
+(doc/records/drawn_loop.csv).
+
+Not mended: the always-off device on each hold latch's second side leaks
 0.13 nA at ff and 60 C through that side's pull-up in power-down (the
-stretch row of power-down current); at typical the logic, flip-flops and
-pair draw 0.10 nA in power-down.
+stretch row of power-down current). Under mismatch at fast_hot, two samples
+of the review's deck left the window (-1.375/+4.375 and -3.875/+4.125 mV);
+the mismatch row runs at typical only and stays open.
 
 Rows still open
 ---------------
@@ -554,8 +598,9 @@ end the run).
        denser cascode, 3.56% once the bias core runs at three times the line
        unit (Packet mismatch on the sink path).
    * - detector_band_mismatch
-     - 0.625 mV, 8 of 16 samples under 1.8 mV, with the redrawn pair in the
-       clean-clone CI run; 0.625 mV in the third design of the first cell
+     - -0.875 mV worst of 16 samples, 7 under 1.8 mV, in a local run of this
+       tree; negative where an edge lies on the wrong side of VREF, which
+       the figure showed as positive before
      - The first cell (8/4 um NMOS, 4/2 um PMOS, 1/1 um latch inputs):
        0.125 mV, 7 of 16 samples out. Inverters grown to 24/12 and 12/6 um:
        0.125 mV, 10 of 16 out, because the pre-amplifier's gain fell and the
@@ -563,26 +608,16 @@ end the run).
        2/2 um latch inputs: 0.625 mV, 5 of 16 out. The latch input pair,
        divided by a pre-amplifier gain near 4, carries much of the offset;
        the band must come from one comparator whose offset moves only its
-       centre.
-   * - detector_decisions_supply
-     - no figure at typical and 0.7 V: the run stops at 2.29 ms in the
-       clean-clone CI run; none wrong at 0.55 V
-     - Convergence attempts as listed below; a local run of the same cell
-       with the sink ratio at 1.049 finished with no wrong decision.
+       centre. The row runs at typical only; at fast_hot two samples of a
+       ramp deck also left the window.
    * - re_offset_drawn (extracted pair in the loop, signoff/dbamp.toml)
-     - -84.1 mV at slow_cold over clocks 83 to 114 in the clean-clone CI run
-       of 91e801b; -1.80 mV at typical and -0.38 mV at fast_hot
-     - The bench at 114 clocks: RE is still climbing back at 0.66 mV a clock
-       from the drift before ``ready`` (clock 43). A local 300-clock run
-       (``--at stop_time=6m``, sink ratio 1.049) gives -2.46 mV, but at that
-       length the CI run passed signoff's 30-minute limit. The row waits on
-       the wake at slow_cold (wake_envelope).
-   * - detector_band_sink (schematic)
-     - 4.125 mV at fast_hot, local ``signoff sim`` of this tree
-     - Sink ratio 1.049 and 1.044, the ratio in either half, every extracted
-       coupling in the schematic and the kit's post-layout device mode
-       (Drawn detector pair out of band under the macro's phases). The
-       extracted pair meets the row at every corner.
+     - -92.0 mV at slow_cold over clocks 83 to 114 in a local run of this
+       tree; -1.84 mV at typical and -0.92 mV at fast_hot
+     - The bench at 114 clocks: RE is still climbing back from the drift
+       before ``ready`` (clock 43). ``make drawn-loop`` gives -2.60 mV over
+       300 clocks (doc/records/drawn_loop.csv), but at that length the run
+       takes about 30 minutes, beyond CI's time. The row waits on the wake
+       at slow_cold (wake_envelope).
    * - outstage_compliance (extracted, signoff/outstage.toml)
      - +23.8% at typical and -17.6% at slow_cold with the faster bias, in the
        clean-clone CI run; -0.74%, -0.93% and -0.85% with the earlier bias

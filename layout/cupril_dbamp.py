@@ -34,6 +34,9 @@ AXIS_GAP = 6.0
 OUTER = {"clear": 1.5, "vss": 2.5, "vdd": 3.5, "pre": 4.5, "pre_b": 5.5, "rst": 6.5, "in": 7.5, "out": 8.5}
 OUTER_NETS = ["vss", "vdd", "pre", "pre_b", "rst", "in", "out", "g5"]
 GAP = 3.0
+# The input filter's MIM ends this far outside its input's spine, so that its bottom plate clears the
+# stack from that spine up to the top plate
+FILTER_CLEARANCE = 1.16
 
 
 # Read the schematic's devices
@@ -162,6 +165,25 @@ def crossings(drawing, axis, track_y, y0):
             drawing.wire("Metal5", near, level, far, level)
 
 
+def input_filter(drawing, y_bottom, y_plus, y_minus):
+    """The VREF filter in its own cell, outside the reference halves' spines: the top plate joins
+    the input's spine through a TopMetal1 tab, the bottom plate the VSS spine through a Metal5 strap."""
+    cell = drawing.layout.create_cell("input_filter")
+    drawing.target = cell
+    sizes = DEVICES["xfilter_vref"][2]
+    w, l = sizes["w"], sizes["l"]
+    right = -OUTER["in"] - FILTER_CLEARANCE
+    drawing.place(drawing.layout.create_cell("cmim", "SG13_dev", {"w": sg13g2.microns(w), "l": sg13g2.microns(l)}),
+                  right - w, y_bottom)
+    assert y_bottom + 1.0 < min(y_plus, y_minus) and max(y_plus, y_minus) < y_bottom + l - 1.0, "filter taps off the plate"
+    drawing.box("TopMetal1", right - 2.0, y_plus - 0.82, -OUTER["in"], y_plus + 0.82)
+    drawing.via(-OUTER["in"], y_plus, "Metal4", "TopMetal1")
+    drawing.wire("Metal5", right, y_minus, -OUTER["vss"], y_minus)
+    drawing.via(-OUTER["vss"], y_minus, "Metal4", "Metal5")
+    drawing.target = drawing.top
+    return cell
+
+
 def main(path):
     drawing = sg13g2.Drawing("cupril_dbamp")
     top = drawing.top
@@ -232,6 +254,17 @@ def main(path):
     drawing.via(-OUTER["rst"], top_y, "Metal3", "Metal4")
     drawing.wire("Metal4", -OUTER["rst"], bottom, -OUTER["rst"], top_y)
 
+    # Put the input filters outside the spines, the RE one the mirror image of the VREF one
+    print("cupril_dbamp: placing the input filters")
+    ranges = [levels[key] for key in (("ref", "in"), ("re", "in"), ("ref", "vss"), ("re", "vss"))]
+    low = max(min(y for _, y in points) for points in ranges)
+    high = min(max(y for _, y in points) for points in ranges)
+    middle_y = sg13g2.snap((low + high) / 2)
+    length = DEVICES["xfilter_vref"][2]["l"]
+    filter_cell = input_filter(drawing, sg13g2.snap((bottom + top_y - length) / 2), middle_y + 1.0, middle_y - 1.0)
+    top.insert(db.DCellInstArray(filter_cell.cell_index(), db.DTrans(0, False, 0.0, 0.0)))
+    top.insert(db.DCellInstArray(filter_cell.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(2 * axis, 0.0))))
+
     # Label the ports
     def middle(side, spine):
         ys = [y for _, y in levels[(side, spine)]]
@@ -247,7 +280,8 @@ def main(path):
 
     drawing.write(path)
     count = sum(len(row.devices) for _, rows in halves.values() for row in rows)
-    print(f"cupril_dbamp: {count} devices and taps, {2 * axis + 2 * OUTER['out'] + 1:.2f} x {top_y - bottom + 1:.2f} um, "
+    extent = top.dbbox()
+    print(f"cupril_dbamp: {count} devices and taps and two input filters, {extent.width():.2f} x {extent.height():.2f} um, "
           f"written to {path}")
 
 

@@ -67,13 +67,14 @@ doc/failures.rst gives the attempts behind each.
 | power-down current (clean-clone CI run) | 1 nA | 0.211 nA | | 6.09 nA (stretch) | met at typical |
 | bias reference current | 0.5 to 4 nA | | 0.92 nA (lowest) | 2.31 nA (highest) | met |
 | bias start-up after a supply ramp and PD release | 200 us | | 167.8 us (slowest) | 93.8 us | met |
-| detector no-fire band, source and sink edge, extracted pair driven by the macro's phase logic (dbamp.toml, clean-clone CI run) | 1.8 to 3.7 mV | -2.13, +2.38 mV | -2.38, +1.88 mV | -2.13, +3.63 mV | met |
-| detector no-fire band, schematic with the drawn cell's wire loads (clean-clone CI run) | 1.8 to 3.7 mV | -2.38, +2.63 mV | -2.63, +2.13 mV | -2.38, +4.13 mV | open at fast_hot |
-| detector band under mismatch, 16 samples (clean-clone CI run) | 1.8 mV | 0.63 mV worst, 8 under 1.8 mV | | | open |
-| detector decisions over idle, source and sink runs (clean-clone CI run) | no error | 0 (also at 0.55 V; the 0.7 V run stops) | 0 | 0 | open at 0.7 V |
-| detector decisions, extracted layout (dbamp.toml, clean-clone CI run) | no error | 0 | 0 | 0 | met |
-| RE offset at +10 nA with the drawn pair in the loop, no mismatch (dbamp.toml, clean-clone CI run of 91e801b; 300 clocks in a local run with the sink ratio at 1.049) | 20 mV | -1.80 mV | -84.1 mV over clocks 83 to 114, -2.46 mV over 300 clocks | -0.38 mV | open at slow_cold (wake) |
-| detector decision margin, kickback | 1 us, 0.5 mV | 9.77 us, 0.12 mV | 8.42 us | | met |
+| detector no-fire band, source and sink edge, extracted pair driven by the macro's phase logic (dbamp.toml, local run) | 1.8 to 3.7 mV | -2.13, +2.63 mV | -2.38, +2.13 mV | -2.38, +3.13 mV | met |
+| detector no-fire band, schematic with the drawn cell's wire loads (local run) | 1.8 to 3.7 mV | -2.38, +2.88 mV | -2.63, +2.38 mV | -2.88, +3.38 mV | met |
+| detector band under mismatch, narrower side, 16 samples (local run) | 1.8 mV | -0.88 mV worst, 7 under 1.8 mV | | | open |
+| detector decisions over idle, source and sink runs (local run) | no error | 0 (also at 0.55 V and 0.7 V) | 0 | 0 | met |
+| detector decisions, extracted layout (dbamp.toml, local run) | no error | 0 | 0 | 0 | met |
+| lag of `pre_b` behind `pre`, extracted layout (dbamp.toml, local run) | 2.5 ns at fast_hot | 5.73 ns | 32.5 ns | 1.79 ns | met |
+| RE offset at +10 nA with the drawn pair in the loop, no mismatch (dbamp.toml, local run; 300 clocks from `make drawn-loop`) | 20 mV | -1.84 mV | -92.0 mV over clocks 83 to 114, -2.60 mV over 300 clocks | -0.92 mV | open at slow_cold (wake) |
+| detector decision margin, kickback (local run) | 1 us, 0.5 mV | 9.43 us, 0.08 mV | 8.31 us | 9.21 us, 0.04 mV | met |
 | largest trim step | 5.5% | | | 5.44% (largest) | met |
 | trim span, code 0 and code 15 over mid-code | 0.73, 1.37 | | 0.713, 1.413 (worst) | | met |
 | codes left beyond the one nearest 30 nA at 37 C | 2 | 7 | 2 | 2 | met on the schematic (separate runs of the outstage bench after the last bias change); on the drawn stage the source packet at code 0 is above 30 nA at fast_hot and 37 C, so the trim cannot reach its target there |
@@ -102,7 +103,7 @@ it.
 
 | Cell | What it holds |
 |---|---|
-| `cells/cupril_dbamp.spice` | source and sink detectors: floating inverter pairs on 60 fF MIM reservoirs, latches driven by the pre-amplifier outputs, hold latches cleared until ready, and the drawn cell's wire loads (`make wire-loads`) |
+| `cells/cupril_dbamp.spice` | source and sink detectors: floating inverter pairs on 60 fF MIM reservoirs, latches driven by the pre-amplifier outputs, hold latches cleared until ready, 2 pF input filters, and the drawn cell's wire loads (`make wire-loads`) |
 | `cells/cupril_dff.spice` | static master-slave flip-flop with clear |
 | `cells/cupril_logic.spice` | CLK and PD receivers on VDD, clock gating in power-down, detector phases (`pre` first, `pre_b` from it), packet decode |
 | `cells/cupril_lshift.spice` | current-limited level shifter from VDD to VDDL with no static current |
@@ -114,11 +115,12 @@ it.
 
 ## Layout
 
-The sign detector pair (about 73 x 93 um) and the output stage (about
+The sign detector pair (about 107 x 88 um) and the output stage (about
 685 x 525 um) are drawn by `make layout`, DRC-clean on the kit's deck and
 matched by LVS. Each detector is a reference half and its mirror image, so
 that its two inverter outputs and latch nodes see the same wiring; the sink
-detector is the lower one.
+detector is the lower one. The two outer columns are the 2 pF input filters
+on VREF (left) and RE (right).
 The images are rendered by `doc/layout_image.py` from those GDS files.
 
 ![Sign detector pair](doc/cupril_dbamp.png)
@@ -166,4 +168,7 @@ its pinned packages from `requirements.txt`.
 `make signoff` runs `signoff run` on every configuration in `signoff/`, which is
 what `.ci/run` does after the tests. Only a last line of SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that every failure is listed in `signoff/pending`,
-which CI prints.
+which CI prints. Two records run longer than CI allows, and their results
+are committed: `make fine-loop` (doc/records/fine_loop.csv) and `make
+drawn-loop`, the loop with the drawn detector pair at slow_cold over 300
+clocks (doc/records/drawn_loop.csv, about 30 CPU minutes).
