@@ -493,7 +493,8 @@ resistances in series to the held working electrode, as the loop presents
 them during a decision, which moved no edge by more than 0.25 mV. It also
 prints the lag, which signoff/dbamp.toml holds to 2.5 ns at fast_hot.
 
-With the mend, local ``signoff sim`` runs of this tree give these edges:
+With the mend, local ``signoff sim`` runs of this tree and its clean-clone
+CI run give these edges:
 
 .. list-table::
    :header-rows: 1
@@ -551,31 +552,33 @@ end the run).
    * - function_typical, function_corners, decimator_replay
      - function_typical +1.37%, function_corners 1.014 (typical) and 0.624
        (fast_hot) at code 9, replay 0 at both (fine); the shared-option loop
-       stops at 0.87 ms (typical), 0.92 ms (slow_cold) and 2.71 ms
+       stops at 0.54 ms (typical), 5.85 ms (slow_cold) and 2.95 ms
        (fast_hot) in the CI run, and the fine slow_cold loop at 5.71 ms
      - Convergence attempts 1 to 7 below.
    * - re_offset
-     - 28 of 48 samples finish in the CI run; in the local run 29 finish:
+     - 25 of 48 samples finish in the CI run; in the local run 29 finish:
        -0.07 to 3.76 mV at typical (5), 0.89 to
        13.94 mV at fast_hot (13), -126.4 to -61.1 mV at slow_cold (11), where
        the loop has not made up the clocks before ``ready`` (830 us)
      - Convergence attempts 1 to 7 below; ``ready`` attempts in Ready
        before the lines. The fast_hot spread is not analysed.
    * - re_ripple, loop_chatter, loop_stability
-     - ripple 0.79 mV (typical, local), 1.64 mV (fast_hot, CI), 0.63 mV
+     - ripple 0.79 mV (typical, local), 1.67 mV (fast_hot, CI), 0.63 mV
        (slow_cold, fine); sink share 0% at all three; step settling 7 clocks
-       (typical, local), 12 (slow_cold, fine) and 93 at fast_hot (CI), where
+       (typical, local), 12 (slow_cold, fine) and 90 at fast_hot (CI), where
        RE ends about 29 mV off
      - Convergence attempts 1 to 7 below. The fast_hot step is not analysed.
    * - wake_settle
-     - 1.68 mV at slow_cold (fine); the shared-option runs stop
-     - Convergence attempts 1 to 7 below.
+     - 1.68 mV at slow_cold (fine); 8.39 mV at fast_hot (CI); the
+       shared-option runs at typical and slow_cold stop
+     - Convergence attempts 1 to 7 below. The fast_hot figure is not
+       analysed.
    * - range_source, range_sink, gain_trimmed
      - none: the calibration runs stop
      - Convergence attempts 1 to 7 below.
    * - power_active
      - 15.0 nW at typical (local), 12.0 nW at slow_cold (fine); the CI run
-       stops at 0.51 ms at typical
+       stops at 0.52 ms at typical
      - Convergence attempts 1 to 7 below.
    * - bias_startup, bias_reference
      - 122.8 us and 1.39 nA at typical, 166.8 us and 0.93 nA at slow_cold
@@ -598,8 +601,8 @@ end the run).
        denser cascode, 3.56% once the bias core runs at three times the line
        unit (Packet mismatch on the sink path).
    * - detector_band_mismatch
-     - -0.875 mV worst of 16 samples, 7 under 1.8 mV, in a local run of this
-       tree; negative where an edge lies on the wrong side of VREF, which
+     - -0.875 mV worst of 16 samples, 7 under 1.8 mV, in the CI run;
+       negative where an edge lies on the wrong side of VREF, which
        the figure showed as positive before
      - The first cell (8/4 um NMOS, 4/2 um PMOS, 1/1 um latch inputs):
        0.125 mV, 7 of 16 samples out. Inverters grown to 24/12 and 12/6 um:
@@ -611,8 +614,8 @@ end the run).
        centre. The row runs at typical only; at fast_hot two samples of a
        ramp deck also left the window.
    * - re_offset_drawn (extracted pair in the loop, signoff/dbamp.toml)
-     - -92.0 mV at slow_cold over clocks 83 to 114 in a local run of this
-       tree; -1.84 mV at typical and -0.92 mV at fast_hot
+     - -92.0 mV at slow_cold over clocks 83 to 114 in the CI run; -1.84 mV
+       at typical and -0.92 mV at fast_hot
      - The bench at 114 clocks: RE is still climbing back from the drift
        before ``ready`` (clock 43). ``make drawn-loop`` gives -2.60 mV over
        300 clocks (doc/records/drawn_loop.csv), but at that length the run

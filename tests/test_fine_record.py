@@ -36,3 +36,14 @@ def test_allow_minutes_sets_or_replaces_the_time_out():
     assert "minutes = 240" in fine_record.allow_minutes(config, "loop", 240)
     with pytest.raises(fine_record.RecordError):
         fine_record.allow_minutes(config, "ripple", 240)
+
+
+def test_write_table_keeps_every_row_and_reports_a_failed_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(fine_record, "ROOT", tmp_path)
+    results = [[("loop", "typical", "re_ripple", "met on the schematic", "0.9 mV")],
+               [("loop", "slow_cold", "-", "run failed", "signoff sim printed no row")]]
+    assert fine_record.write_table("record.csv", "# title", ["bench", "corner"], results, "test") == 1
+    lines = (tmp_path / "record.csv").read_text().splitlines()
+    assert lines[:2] == ["# title", "bench,corner,row,verdict,figure"]
+    assert lines[2:] == ["loop,typical,re_ripple,met on the schematic,0.9 mV", "loop,slow_cold,-,run failed,signoff sim printed no row"]
+    assert fine_record.write_table("record.csv", "# title", ["bench", "corner"], results[:1], "test") == 0

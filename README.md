@@ -55,26 +55,26 @@ doc/failures.rst gives the attempts behind each.
 | function_typical, count against the WE current at +10 nA, code 9 | within 10% | run stops at 4.73 ms; +1.37% (fine) | | | open |
 | function_corners, counted over applied current, code 9 | 0.5 to 2.0 | 1.014 (fine) | run stops (fine: at 5.71 ms) | 0.624 (fine) | open |
 | decimator_replay, decimator count against the streams | 0 | 0 (fine) | | 0 (fine) | open |
-| re_ripple, rms at +1 nA | 5 mV | 0.79 mV | 0.63 mV (fine) | 1.69 mV | open |
+| re_ripple, rms at +1 nA | 5 mV | 0.79 mV | 0.63 mV (fine) | 1.67 mV (CI) | open |
 | loop_chatter, sink packets per clock at +1 nA | 1% | 0% | 0% (fine) | 0% | open |
-| loop_stability, clocks to settle after a 20 mV step | 48 | 7 | 12 (fine) | 97 | open |
-| wake_settle, RE 96 clocks after release at +1 nA | 5 mV | run stops | 1.68 mV (fine) | run stops | open |
+| loop_stability, clocks to settle after a 20 mV step | 48 | 7 | 12 (fine) | 90 (CI) | open |
+| wake_settle, RE 96 clocks after release at +1 nA | 5 mV | run stops | 1.68 mV (fine) | 8.39 mV (CI) | open |
 | re_offset, 16 samples each corner | | -0.07 to 3.76 mV (5 runs finish) | -126 to -61 mV (11) | 0.89 to 13.9 mV (13) | open |
 | power_active | 40 nW | 15.0 nW | 12.0 nW (fine) | | met at typical |
 | range, gain_trimmed | | calibration runs stop | | | open |
 | CPU of one loop clock (ripple bench, printed) | | 3.30 s | | 3.04 s | printed, machine shared |
 | `ready` after PD release (startup bench) | | 419 us | 830 us | 335 us | printed |
-| power-down current (clean-clone CI run) | 1 nA | 0.211 nA | | 6.09 nA (stretch) | met at typical |
+| power-down current (clean-clone CI run) | 1 nA | 0.215 nA | | 6.18 nA (stretch) | met at typical |
 | bias reference current | 0.5 to 4 nA | | 0.92 nA (lowest) | 2.31 nA (highest) | met |
 | bias start-up after a supply ramp and PD release | 200 us | | 167.8 us (slowest) | 93.8 us | met |
-| detector no-fire band, source and sink edge, extracted pair driven by the macro's phase logic (dbamp.toml, local run) | 1.8 to 3.7 mV | -2.13, +2.63 mV | -2.38, +2.13 mV | -2.38, +3.13 mV | met |
-| detector no-fire band, schematic with the drawn cell's wire loads (local run) | 1.8 to 3.7 mV | -2.38, +2.88 mV | -2.63, +2.38 mV | -2.88, +3.38 mV | met |
-| detector band under mismatch, narrower side, 16 samples (local run) | 1.8 mV | -0.88 mV worst, 7 under 1.8 mV | | | open |
-| detector decisions over idle, source and sink runs (local run) | no error | 0 (also at 0.55 V and 0.7 V) | 0 | 0 | met |
-| detector decisions, extracted layout (dbamp.toml, local run) | no error | 0 | 0 | 0 | met |
-| lag of `pre_b` behind `pre`, extracted layout (dbamp.toml, local run) | 2.5 ns at fast_hot | 5.73 ns | 32.5 ns | 1.79 ns | met |
-| RE offset at +10 nA with the drawn pair in the loop, no mismatch (dbamp.toml, local run; 300 clocks from `make drawn-loop`) | 20 mV | -1.84 mV | -92.0 mV over clocks 83 to 114, -2.60 mV over 300 clocks | -0.92 mV | open at slow_cold (wake) |
-| detector decision margin, kickback (local run) | 1 us, 0.5 mV | 9.43 us, 0.08 mV | 8.31 us | 9.21 us, 0.04 mV | met |
+| detector no-fire band, source and sink edge, extracted pair driven by the macro's phase logic (dbamp.toml, clean-clone CI run) | 1.8 to 3.7 mV | -2.13, +2.63 mV | -2.38, +2.13 mV | -2.38, +3.13 mV | met |
+| detector no-fire band, schematic with the drawn cell's wire loads (clean-clone CI run) | 1.8 to 3.7 mV | -2.38, +2.88 mV | -2.63, +2.38 mV | -2.88, +3.38 mV | met |
+| detector band under mismatch, narrower side, 16 samples (clean-clone CI run) | 1.8 mV | -0.88 mV worst, 7 under 1.8 mV | | | open |
+| detector decisions over idle, source and sink runs (clean-clone CI run) | no error | 0 (also at 0.55 V and 0.7 V) | 0 | 0 | met |
+| detector decisions, extracted layout (dbamp.toml, clean-clone CI run) | no error | 0 | 0 | 0 | met |
+| lag of `pre_b` behind `pre`, extracted layout (dbamp.toml, clean-clone CI run) | 2.5 ns at fast_hot | 5.73 ns | 32.5 ns | 1.79 ns | met |
+| RE offset at +10 nA with the drawn pair in the loop, no mismatch (dbamp.toml, clean-clone CI run; 300 clocks from `make drawn-loop`) | 20 mV | -1.84 mV | -92.0 mV over clocks 83 to 114, -2.60 mV over 300 clocks | -0.92 mV | open at slow_cold (wake) |
+| detector decision margin, kickback (clean-clone CI run) | 1 us, 0.5 mV | 9.43 us, 0.08 mV | 8.31 us | 9.21 us, 0.04 mV | met |
 | largest trim step | 5.5% | | | 5.44% (largest) | met |
 | trim span, code 0 and code 15 over mid-code | 0.73, 1.37 | | 0.713, 1.413 (worst) | | met |
 | codes left beyond the one nearest 30 nA at 37 C | 2 | 7 | 2 | 2 | met on the schematic (separate runs of the outstage bench after the last bias change); on the drawn stage the source packet at code 0 is above 30 nA at fast_hot and 37 C, so the trim cannot reach its target there |
