@@ -2,7 +2,7 @@
 .subckt cupril_dbamp vref re pre pre_b clear s1 s2 vdd vss
 
 * Input filters
-xfilter_vref vref vss cap_cmim w=16.5u l=80u ; 2 pF holds both inputs against the detectors' kickback, so that the edges do not follow the source resistance (at fast_hot 10 kOhm on VREF and 18.5 kOhm on RE moved the band's centre by +1.25 mV)
+xfilter_vref vref vss cap_cmim w=16.5u l=80u ; 2 pF holds both inputs against the detectors' kickback, so that the edges do not follow the source resistance (at fast_hot 10 kOhm on VREF and 18.5 kOhm on RE moved the band's centre by +1.25 mV in a ramp deck)
 xfilter_re re vss cap_cmim w=16.5u l=80u ; as on VREF
 
 * Sink detector, reference side

@@ -23,7 +23,7 @@ xpre1p pre_x clk_int vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; taper stage, twice the
 xpre1n pre_x clk_int vss vss sg13_lv_nmos w=0.15u l=0.13u ; logic unit
 xpre2p pre pre_x vdd vdd sg13_lv_pmos w=1.12u l=0.13u ; kit inverter size against about 62 fF of drawn gates and wiring; on in PD
 xpre2n pre pre_x vss vss sg13_lv_nmos w=0.5u l=0.13u ; the falling edge that starts evaluation, a few ns into 62 fF; leaks 5 pA in PD at typical
-xpre3p pre_b pre vdd vdd sg13_lv_pmos w=2.24u l=0.5u ; pre_b 1.8 ns after pre at fast_hot into about 35 fF; at 3.3 ns the source detector stopped firing there. Off in PD, so L=0.5 (0.11 nA/um at fast_hot against 0.77 at L=0.13)
+xpre3p pre_b pre vdd vdd sg13_lv_pmos w=2.24u l=0.5u ; pre_b 1.8 ns after pre at fast_hot into about 35 fF (detector bench); at 3.3 ns the source detector stopped firing there (ramp deck). Off in PD, so L=0.5 (0.11 nA/um at fast_hot against 0.77 at L=0.13)
 xpre3n pre_b pre vss vss sg13_lv_nmos w=0.3u l=0.13u ; twice the unit, on in PD
 
 * power-down receiver

@@ -46,11 +46,11 @@ def fine_deck(text):
 
 
 def allow_minutes(config, bench, minutes):
-    """The configuration with one bench's time-out set, because the fine steps take about three times longer."""
-    head = f'[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.spice"\n'
-    start = config.find(head)
-    if start < 0:
+    """The configuration with one bench's time-out set, for runs longer than CI's."""
+    match = re.search(rf'^\[\[bench\]\]\nname = "{re.escape(bench)}"\ndeck = "[^"\n]+"\n', config, flags=re.M)
+    if not match:
         raise RecordError(f"no bench entry {bench} in the configuration")
+    start, head = match.start(), match.group(0)
     end = config.find("\n\n", start)
     end = len(config) if end < 0 else end + 1
     body = re.sub(r"^minutes = \d+\n", "", config[start + len(head):end], flags=re.M)

@@ -18,7 +18,8 @@ floats while CLK is low. The inverter outputs are reset to VREF in
 precharge, and a latch fed from the reservoir's top compares them during
 evaluation. A width ratio in one inverter of each detector sets its edge,
 1.050 for the sink and 1.0638 for the source detector: +2.6 mV and -2.1 mV
-of RE - VREF at typical on the extracted pair. An SR latch holds the
+of RE - VREF at typical on the extracted pair (clean-clone CI run,
+signoff/dbamp.toml). An SR latch holds the
 decision for the flip-flops until the next evaluation.
 
 The decision is taken within the first few hundred nanoseconds of
@@ -30,16 +31,17 @@ window:
   drivers sized for the drawn load (about 62 fF on ``pre`` and 35 fF on
   ``pre_b``). In the other order the reservoir's bottom plate joins while the
   resets still hold the inverter outputs. The lag of ``pre_b`` must stay
-  short at fast_hot: it is 1.8 ns there, and at 3.3 ns the reservoir ran
-  down before the source detector's latch resolved. The route from the
-  logic to the pair must therefore add no more than about 20 fF to each
-  phase line (2.3 ns).
+  short at fast_hot: it is 1.8 ns there on the extracted pair (clean-clone
+  CI run), and at 3.3 ns the reservoir ran down before the source
+  detector's latch resolved (schematic ramp decks, doc/failures.rst). The
+  route from the logic to the pair must therefore add no more than about
+  20 fF to each phase line, which gave 2.3 ns in a schematic ramp deck.
 * A 2 pF MIM filter from each input to VSS takes up the kickback of the
   four inverters at the start of evaluation. Without it the band followed
   the source resistances of VREF (10 kOhm) and RE (18.5 kOhm to 37 kOhm of
   solution). With 18.5 kOhm on RE its centre moved by +1.25 mV at fast_hot
-  against ideal sources, because the two inputs recovered at different
-  rates. The filter puts a pole at about 2 MHz on RE, far above the loop's
+  against ideal sources in a schematic ramp deck, because the two inputs
+  recovered at different rates. The filter puts a pole at about 2 MHz on RE, far above the loop's
   50 kHz clock.
 
 The schematic carries the drawn cell's wiring as estimated loads: every

@@ -36,6 +36,8 @@ def test_allow_minutes_sets_or_replaces_the_time_out():
     assert "minutes = 240" in fine_record.allow_minutes(config, "loop", 240)
     with pytest.raises(fine_record.RecordError):
         fine_record.allow_minutes(config, "ripple", 240)
+    config = '[[bench]]\nname = "loop_offset"\ndeck = "benches/offset_drawn.spice"\npost = "x"\n\n[[spec]]\n'
+    assert 'deck = "benches/offset_drawn.spice"\nminutes = 90\npost = "x"\n\n[[spec]]' in fine_record.allow_minutes(config, "loop_offset", 90)
 
 
 def test_write_table_keeps_every_row_and_reports_a_failed_run(tmp_path, monkeypatch):
